@@ -1,0 +1,43 @@
+# NESVO: simulation, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
+
+.PHONY: all deps tools sim test unit signoff pending clean
+
+all: sim
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# tools the benches and checks call; a missing one fails here, never later as a skip
+tools:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
+
+# main job: the whole circuit at tt, with a plot of its outputs
+sim: deps tools
+	signoff sim signoff/nesvo.toml top --corner tt
+	$(PYTHON) scripts/plot_top.py $(TOP_RUN) doc/top_tt.png
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: tools
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

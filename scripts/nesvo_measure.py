@@ -1,0 +1,525 @@
+"""Measurements on ngspice wrdata output for the NESVO testbenches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+
+class MeasurementError(Exception):
+    pass
+
+
+class MeasurementVoid(MeasurementError):
+    pass
+
+
+# input checks
+
+def _finite(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise MeasurementError(f"{name} is not finite: {number}")
+    return number
+
+
+def _positive(name, value):
+    number = _finite(name, value)
+    if number <= 0.0:
+        raise MeasurementError(f"{name} must be positive, got {number}")
+    return number
+
+
+def _series(x, y, x_name="t", y_name="y", allow_complex=False):
+    try:
+        x = np.asarray(x, dtype=float)
+        y = np.asarray(y, dtype=complex if allow_complex else float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{x_name}/{y_name} are not numeric: {error}") from None
+    if x.ndim != 1 or y.ndim != 1:
+        raise MeasurementError(f"{x_name} and {y_name} must be one-dimensional")
+    if x.size != y.size:
+        raise MeasurementError(f"{x_name} has {x.size} points but {y_name} has {y.size}")
+    if x.size < 3:
+        raise MeasurementError(f"only {x.size} points in the record")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{x_name} or {y_name} contains NaN or inf")
+    if np.any(np.diff(x) <= 0.0):
+        raise MeasurementError(f"{x_name} is not strictly increasing")
+    return x, y
+
+
+# wrdata files
+
+def _column_groups(names):
+    # ngspice writes a complex vector as two columns under the same name
+    # (real, then imaginary). The first column is the scale and is always real.
+    groups = [(names[0], [0])]
+    index = 1
+    while index < len(names):
+        if index + 1 < len(names) and names[index + 1] == names[index]:
+            groups.append((names[index], [index, index + 1]))
+            index += 2
+        else:
+            groups.append((names[index], [index]))
+            index += 1
+    return groups
+
+
+def _group_values(table, columns):
+    if len(columns) == 2:
+        return table[:, columns[0]] + 1j * table[:, columns[1]]
+    return table[:, columns[0]].copy()
+
+
+def _find_group(groups, table, wanted, path):
+    key = wanted.lower()
+    matches = [group for group in groups if group[0].lower() == key]
+
+    # a plot prefix such as noise1.onoise_spectrum may be left out
+    if not matches:
+        matches = [group for group in groups
+                   if "." in group[0] and group[0].lower().split(".", 1)[1] == key]
+    if not matches:
+        available = ", ".join(name for name, _ in groups)
+        raise MeasurementError(f"{path}: no column '{wanted}' (header has {available})")
+
+    # The scale of a noise or AC plot can also be listed as a vector, which
+    # repeats its name. That is harmless as long as the copies agree.
+    first = _group_values(table, matches[0][1])
+    for other in matches[1:]:
+        if not np.array_equal(first, _group_values(table, other[1])):
+            raise MeasurementError(f"{path}: column '{wanted}' appears more than once "
+                                   "with different data (is wr_singlescale set?)")
+    return first
+
+
+def read_wrdata(path, columns):
+    path = Path(path)
+    if isinstance(columns, str):
+        columns = [columns]
+    if not columns:
+        raise MeasurementError("no columns requested")
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+
+    # header and rows
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip()]
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+    names = lines[0][1]
+    try:
+        float(names[0])
+    except ValueError:
+        pass
+    else:
+        raise MeasurementError(f"{path} has no header line (set wr_vecnames before wrdata)")
+    rows = lines[1:]
+    if not rows:
+        raise MeasurementError(f"{path} has a header but no data")
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, "
+                                   f"header has {len(names)}")
+
+    # values
+    flat = [field for _, fields in rows for field in fields]
+    try:
+        table = np.array(flat, dtype=float).reshape(len(rows), len(names))
+    except ValueError:
+        for number, fields in rows:
+            for field in fields:
+                try:
+                    float(field)
+                except ValueError:
+                    raise MeasurementError(f"{path}:{number}: not a number: "
+                                           f"{field!r}") from None
+        raise
+    bad = ~np.isfinite(table)
+    if bad.any():
+        row, column = np.argwhere(bad)[0]
+        raise MeasurementError(f"{path}:{rows[row][0]}: {table[row, column]} "
+                               f"in column '{names[column]}'")
+    if np.any(np.diff(table[:, 0]) <= 0.0):
+        row = int(np.argmax(np.diff(table[:, 0]) <= 0.0)) + 1
+        raise MeasurementError(f"{path}:{rows[row][0]}: scale '{names[0]}' "
+                               "is not increasing")
+
+    groups = _column_groups(names)
+    return {wanted: _find_group(groups, table, wanted, path) for wanted in columns}
+
+
+# cycles and peaks
+
+def _rising_crossings(t, x, hysteresis):
+    # Count a rising edge only after x has been below -hysteresis and then
+    # above +hysteresis, so that ripple around zero cannot add edges.
+    state = np.zeros(x.size, dtype=int)
+    state[x > hysteresis] = 1
+    state[x < -hysteresis] = -1
+    armed = np.flatnonzero(state)
+    if armed.size < 2:
+        return np.array([])
+    levels = state[armed]
+    edges = np.flatnonzero((levels[:-1] == -1) & (levels[1:] == 1))
+
+    times = []
+    for edge in edges:
+        start, stop = armed[edge], armed[edge + 1]
+        segment = x[start:stop + 1]
+        step = np.flatnonzero((segment[:-1] <= 0.0) & (segment[1:] > 0.0))[-1] + start
+        fraction = -x[step] / (x[step + 1] - x[step])
+        times.append(t[step] + fraction * (t[step + 1] - t[step]))
+    return np.array(times)
+
+
+def _parabola(x, y):
+    # centred and scaled so that times near 1e-8 s keep their precision
+    origin, scale = x[1], x[2] - x[0]
+    return origin, scale, np.polyfit((x - origin) / scale, y, 2)
+
+
+def _peak(t, x, index):
+    # parabola through the top three samples, on the uneven grid
+    if index == 0 or index == x.size - 1:
+        return x[index]
+    origin, scale, (a, b, c) = _parabola(t[index - 1:index + 2], x[index - 1:index + 2])
+    if a >= 0.0:
+        return x[index]
+    vertex = -b / (2.0 * a)
+    if not (t[index - 1] - origin) / scale <= vertex <= (t[index + 1] - origin) / scale:
+        return x[index]
+    return max(x[index], c - b * b / (4.0 * a))
+
+
+def _swing(t, x):
+    high = _peak(t, x, int(np.argmax(x)))
+    low = -_peak(t, -x, int(np.argmax(-x)))
+    return 0.5 * (high - low)
+
+
+def _integral(t, y):
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def _time_mean(t, y):
+    return _integral(t, y) / (t[-1] - t[0])
+
+
+def _centre(t, x, hysteresis):
+    # The window rarely holds a whole number of cycles, so a plain mean is
+    # biased. Take it again between the first and last rising edges.
+    crossings = _rising_crossings(t, x - _time_mean(t, x), hysteresis)
+    if crossings.size < 2:
+        return _time_mean(t, x)
+    inside = (t >= crossings[0]) & (t <= crossings[-1])
+    return _time_mean(t[inside], x[inside])
+
+
+def _last_window(t, y, window, name):
+    window = _positive(name, window)
+    if t[-1] - t[0] < window:
+        raise MeasurementError(f"record is {t[-1] - t[0]:.4g} s long, "
+                               f"shorter than the {window:.4g} s window")
+    keep = t >= t[-1] - window
+    return t[keep], y[keep]
+
+
+# oscillation
+
+def oscillation(t, vdiff, window=2.5e-9, min_amplitude=0.2, max_drift=0.02):
+    t, vdiff = _series(t, vdiff, "t", "vdiff")
+    min_amplitude = _positive("min_amplitude", min_amplitude)
+    max_drift = _positive("max_drift", max_drift)
+    t, v = _last_window(t, vdiff, window, "window")
+
+    amplitude = _swing(t, v)
+    if amplitude < min_amplitude:
+        raise MeasurementVoid(f"no oscillation: amplitude {amplitude:.4g} V is under "
+                              f"{min_amplitude:.4g} V in the last {t[-1] - t[0]:.4g} s")
+
+    hysteresis = 0.2 * amplitude
+    crossings = _rising_crossings(t, v - _centre(t, v, hysteresis), hysteresis)
+    cycles = crossings.size - 1
+    if cycles < 4:
+        raise MeasurementVoid(f"only {max(cycles, 0)} full cycles in the last "
+                              f"{t[-1] - t[0]:.4g} s, need 4")
+
+    # period from a line through every rising edge
+    period = np.polyfit(np.arange(crossings.size), crossings, 1)[0]
+    freq = 1.0 / period
+
+    # Drift of the per-cycle amplitude comes from a line fitted through every
+    # cycle, so that one odd cycle does not decide, and is scaled to the whole
+    # window rather than to the span of the full cycles.
+    centres = 0.5 * (crossings[:-1] + crossings[1:])
+    per_cycle = np.empty(cycles)
+    for cycle in range(cycles):
+        inside = (t >= crossings[cycle]) & (t <= crossings[cycle + 1])
+        per_cycle[cycle] = _swing(t[inside], v[inside])
+    slope = np.polyfit(centres, per_cycle, 1)[0]
+    drift = slope * (t[-1] - t[0]) / per_cycle.mean()
+    if abs(drift) > max_drift:
+        trend = "growing" if drift > 0 else "decaying"
+        raise MeasurementVoid(f"not steady: amplitude still {trend}, {100 * drift:+.2f} % "
+                              f"over the last {t[-1] - t[0]:.4g} s "
+                              f"(limit {100 * max_drift:.2f} %)")
+
+    return {"freq_hz": float(freq), "amplitude": float(amplitude), "cycles": int(cycles)}
+
+
+# start-up time
+
+def _half_cycle_peaks(t, x, hysteresis):
+    # A half cycle runs from one hysteresis threshold to the opposite one, so
+    # ripple near zero in the steady state cannot add a low peak.
+    state = np.zeros(x.size, dtype=int)
+    state[x > hysteresis] = 1
+    state[x < -hysteresis] = -1
+    last_set = np.maximum.accumulate(np.where(state != 0, np.arange(x.size), 0))
+    held = state[last_set]
+    boundaries = np.flatnonzero(held[1:] != held[:-1]) + 1
+    runs = [(start, stop) for start, stop in zip(np.concatenate(([0], boundaries)),
+                                                 np.concatenate((boundaries, [x.size])))
+            if held[start] != 0]
+
+    # the first and last half cycles are cut by the record ends, so skip them
+    magnitude = np.abs(x)
+    times, peaks = [], []
+    for start, stop in runs[1:-1]:
+        index = start + int(np.argmax(magnitude[start:stop]))
+        times.append(t[index])
+        peaks.append(_peak(t, magnitude, index))
+    return np.array(times), np.array(peaks)
+
+
+def t90(t, vdiff, t_start=0.0, final_window=3e-9, fraction=0.9):
+    t, vdiff = _series(t, vdiff, "t", "vdiff")
+    t_start = _finite("t_start", t_start)
+    fraction = _positive("fraction", fraction)
+    if fraction >= 1.0:
+        raise MeasurementError(f"fraction must be below 1, got {fraction}")
+    if not t[0] <= t_start < t[-1]:
+        raise MeasurementError(f"t_start {t_start:.4g} s is outside the record")
+    keep = t >= t_start
+    t, vdiff = t[keep], vdiff[keep]
+    final_t, final_v = _last_window(t, vdiff, final_window, "final_window")
+
+    swing = _swing(final_t, final_v)
+    if swing < 0.2:
+        raise MeasurementVoid(f"final amplitude {swing:.4g} V is under 0.2 V")
+    hysteresis = 0.05 * swing
+    centre = _centre(final_t, final_v, hysteresis)
+
+    # envelope
+    times, peaks = _half_cycle_peaks(t, vdiff - centre, hysteresis)
+    in_final = times >= final_t[0]
+    if np.count_nonzero(in_final) < 2:
+        raise MeasurementVoid(f"no oscillation in the last {final_window:.4g} s")
+    final = float(peaks[in_final].mean())
+    if final < 0.2:
+        raise MeasurementVoid(f"final amplitude {final:.4g} V is under 0.2 V")
+    level = fraction * final
+
+    # last half cycle below the level, interpolated to the next peak
+    below = np.flatnonzero(peaks < level)
+    if below.size == 0:
+        return float(times[0] - t_start)
+    last = below[-1]
+    if last == peaks.size - 1:
+        raise MeasurementVoid(f"envelope does not stay above {level:.4g} V "
+                              f"({100 * fraction:.0f} % of {final:.4g} V)")
+    share = (level - peaks[last]) / (peaks[last + 1] - peaks[last])
+    reached = times[last] + share * (times[last + 1] - times[last])
+    return float(reached - t_start)
+
+
+# tuning range
+
+def band_coverage(bands, low=3.0e9, high=3.4e9):
+    low = _positive("low", low)
+    high = _positive("high", high)
+    if high <= low:
+        raise MeasurementError(f"high {high:.6g} Hz must be above low {low:.6g} Hz")
+    try:
+        pairs = [tuple(band) for band in bands]
+    except TypeError:
+        raise MeasurementError("bands must be a list of (f_a, f_b) pairs") from None
+    if not pairs:
+        raise MeasurementError("no bands given")
+
+    intervals = []
+    for number, pair in enumerate(pairs):
+        if len(pair) != 2:
+            raise MeasurementError(f"band {number} has {len(pair)} values, not 2")
+        ends = sorted(_positive(f"band {number} frequency", value) for value in pair)
+        intervals.append(ends)
+
+    # sweep upwards and keep the widest uncovered stretch
+    gap = 0.0
+    covered = low
+    for start, stop in sorted(intervals):
+        if covered >= high:
+            break
+        if start > covered:
+            gap = max(gap, min(start, high) - covered)
+        covered = max(covered, stop)
+    if covered < high:
+        gap = max(gap, high - covered)
+
+    return {
+        "f_min_hz": min(start for start, _ in intervals),
+        "f_max_hz": max(stop for _, stop in intervals),
+        "gap_hz": float(gap),
+    }
+
+
+# noise
+
+def leeson_dbc(f0, offset, q_loaded, noise_factor, amplitude, r_parallel, temp_c):
+    f0 = _positive("f0", f0)
+    offset = _positive("offset", offset)
+    q_loaded = _positive("q_loaded", q_loaded)
+    factor = _positive("noise_factor", noise_factor)
+    amplitude = _positive("amplitude", amplitude)
+    r_parallel = _positive("r_parallel", r_parallel)
+    kelvin = _positive("temperature in kelvin", _finite("temp_c", temp_c) + ZERO_CELSIUS)
+    if factor < 1.0:
+        raise MeasurementError(f"noise_factor must be at least 1, got {factor}")
+
+    power = amplitude ** 2 / (2.0 * r_parallel)
+    floor = 2.0 * factor * BOLTZMANN * kelvin / power
+    shaping = 1.0 + (f0 / (2.0 * q_loaded * offset)) ** 2
+    return float(10.0 * math.log10(floor * shaping))
+
+
+def noise_factor(total_psd, tank_psd):
+    # ngspice gives onoise_* in V/sqrt(Hz) unless sqrnoise is set, so square
+    # them before they come here and sum the tank resistors as squares.
+    total = _finite("total_psd", total_psd)
+    tank = _finite("tank_psd", tank_psd)
+    if tank <= 0.0:
+        raise MeasurementError(f"tank_psd must be positive, got {tank}")
+
+    # Allow for the 9 digits that wrdata prints. With the tank as the only
+    # noise source the two values agree to that precision and may cross.
+    if total < tank * (1.0 - 1e-7):
+        raise MeasurementError(f"total_psd {total:.6g} is below tank_psd {tank:.6g}")
+    return max(total / tank, 1.0)
+
+
+# tank
+
+def _level_crossing(x, y, level, points, left):
+    # root of a parabola through three points, kept inside [x[left], x[left + 1]]
+    origin, scale, coefficients = _parabola(x[points], y[points] - level)
+    low, high = (x[left] - origin) / scale, (x[left + 1] - origin) / scale
+    for root in np.roots(coefficients):
+        if abs(root.imag) < 1e-12 and low <= root.real <= high:
+            return origin + scale * root.real
+    fraction = (level - y[left]) / (y[left + 1] - y[left])
+    return x[left] + fraction * (x[left + 1] - x[left])
+
+
+def loaded_q(freq, magnitude):
+    freq, magnitude = _series(freq, magnitude, "freq", "magnitude", allow_complex=True)
+    magnitude = np.abs(magnitude)
+    if np.any(magnitude <= 0.0):
+        raise MeasurementError("|Z| must be positive everywhere")
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == magnitude.size - 1:
+        raise MeasurementError(f"|Z| peaks at the edge of the sweep ({freq[top]:.6g} Hz)")
+
+    # Near a parallel resonance 1/|Z|^2 is close to a parabola in f, so we fit
+    # parabolas to it rather than lines to |Z|. That keeps Q within a fraction
+    # of a percent with only a few points across the -3 dB width.
+    inverse = magnitude ** -2.0
+    level = 2.0 * -_peak(freq, -inverse, top)
+
+    # -3 dB points
+    left = np.flatnonzero(inverse[:top] > level)
+    right = np.flatnonzero(inverse[top:] > level)
+    if left.size == 0 or right.size == 0:
+        raise MeasurementError("a -3 dB point of |Z| lies outside the sweep")
+    low_side = left[-1]
+    high_side = top + right[0] - 1
+    f_low = _level_crossing(freq, inverse, level, [low_side, low_side + 1, low_side + 2], low_side)
+    f_high = _level_crossing(freq, inverse, level, [high_side - 1, high_side, high_side + 1],
+                             high_side)
+
+    # the geometric centre is exact for a parallel RLC
+    return float(math.sqrt(f_low * f_high) / (f_high - f_low))
+
+
+# step response
+
+def overshoot_pct(t, v, t_step, settle_window=None):
+    t, v = _series(t, v, "t", "v")
+    t_step = _finite("t_step", t_step)
+    if not t[0] <= t_step < t[-1]:
+        raise MeasurementError(f"t_step {t_step:.4g} s is outside the record "
+                               f"[{t[0]:.4g}, {t[-1]:.4g}] s")
+    if settle_window is None:
+        settle_window = 0.1 * (t[-1] - t[0])
+    settle_window = _positive("settle_window", settle_window)
+    settle_from = t[-1] - settle_window
+    if settle_from <= t_step:
+        raise MeasurementError("settle window reaches back to the step")
+
+    initial = v[np.searchsorted(t, t_step, side="right") - 1]
+    final = mean_over(t, v, settle_from, t[-1])
+    step = final - initial
+
+    settled = v[t >= settle_from]
+    ripple = 0.5 * (settled.max() - settled.min())
+    if abs(step) < 1e-6 or abs(step) <= ripple:
+        raise MeasurementError(f"step of {step:.3g} V is too small to measure "
+                               f"(settled ripple {ripple:.3g} V)")
+
+    after = v[t > t_step]
+    excursion = float(np.max(np.sign(step) * (after - final)))
+    return 100.0 * max(excursion, 0.0) / abs(step)
+
+
+# averages and corners
+
+def mean_over(t, y, t_from, t_to):
+    t, y = _series(t, y, "t", "y")
+    t_from = _finite("t_from", t_from)
+    t_to = _finite("t_to", t_to)
+    if t_to <= t_from:
+        raise MeasurementError(f"empty window [{t_from:.4g}, {t_to:.4g}] s")
+
+    # Round-off in a stop time should not fail the call, so allow the window
+    # to pass the record ends by a few parts per million.
+    slack = 1e-6 * (t[-1] - t[0])
+    if t_from < t[0] - slack or t_to > t[-1] + slack:
+        raise MeasurementError(f"window [{t_from:.4g}, {t_to:.4g}] s is outside the "
+                               f"record [{t[0]:.4g}, {t[-1]:.4g}] s")
+    t_from = max(t_from, t[0])
+    t_to = min(t_to, t[-1])
+
+    inside = (t > t_from) & (t < t_to)
+    times = np.concatenate(([t_from], t[inside], [t_to]))
+    values = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
+    return _integral(times, values) / (t_to - t_from)
+
+
+def worst(values, kind):
+    if kind not in ("min", "max"):
+        raise MeasurementError(f"kind must be 'min' or 'max', got {kind!r}")
+    pairs = list(values)
+    if not pairs:
+        raise MeasurementError("no values given")
+    checked = [(label, _finite(f"value for {label}", value)) for label, value in pairs]
+    pick = min if kind == "min" else max
+    return pick(checked, key=lambda pair: pair[1])

@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+"""Figures of the top bench: VCO frequency and amplitude, divided clock, division ratio."""
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import nesvo_measure as measure
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+data = measure.read_wrdata(run / "top.dat", ["time", "v(xdut.outp)", "v(xdut.outn)",
+                                             "v(ckp)", "v(ckn)", "v(qp)", "v(qn)"])
+t = data["time"]
+vco = measure.oscillation(t, data["v(xdut.outp)"] - data["v(xdut.outn)"], window=5e-9)
+clock = measure.oscillation(t, data["v(ckp)"] - data["v(ckn)"], window=5e-9)
+
+# the divider swings less than the tank, so its own floor is lower
+divided = measure.oscillation(t, data["v(qp)"] - data["v(qn)"], window=5e-9, min_amplitude=0.1)
+
+print(f"freq_ghz = {vco['freq_hz'] / 1e9:.5f}")
+print(f"amplitude_v = {vco['amplitude']:.4f}")
+print(f"clock_swing_mv = {1e3 * clock['amplitude']:.1f}")
+print(f"divided_ghz = {divided['freq_hz'] / 1e9:.5f}")
+print(f"div_ratio = {vco['freq_hz'] / divided['freq_hz']:.5f}")

@@ -1,0 +1,42 @@
+* NESVO hybrid core: Colpitts pair stacked on the cross-coupled pair
+
+.subckt nesvo_pairs outp outn sp sn xp xn vg vgx pw tail vdd vss
+
+* Colpitts pair, isolated p-well PW, drains outside so each source stays near 15 um2
+xm3 outp vg sp pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=41.2 ps=34.9
+xm4 outn vg sn pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=41.2 ps=34.9
+
+* Colpitts feedback, drain to source
+xc1p outp sp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1n outn sn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* cross-coupled pair, isolated p-well at TAIL
+xm1 xp gp tail tail sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xm2 xn gn tail tail sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
+* gate coupling from the opposite tank node, k near 0.9
+xccp outn gp sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xccn outp gn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+
+* gate bias from VGX
+xrgp gp vgx vss sky130_fd_pr__res_high_po w=0.35 l=12
+xrgn gn vgx vss sky130_fd_pr__res_high_po w=0.35 l=12
+
+* wire loads, estimated
+cwsp sp vss 15f
+cwsn sn vss 15f
+cwxp xp vss 15f
+cwxn xn vss 15f
+cwgp gp vss 10f
+cwgn gn vss 10f
+cwtail tail vss 20f
+cwvg vg vss 20f
+cwvgx vgx vss 10f
+
+* p-well to deep n-well junctions, about 600 um2 (PW) and 900 um2 (TAIL)
+* The kit's pw2dn diode carries about 1e-12 Ohm of series resistance at these areas and
+* corrupts the solution, so we carry its reverse-bias capacitance as an estimate instead.
+cjpw pw vdd 190f
+cjtw tail vdd 250f
+
+.ends nesvo_pairs

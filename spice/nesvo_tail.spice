@@ -1,0 +1,52 @@
+* NESVO core and buffer tail mirror
+.subckt nesvo_tail tail ibias en vbn vcb vdd vss
+
+* reference diode, one unit with its cascode
+xmcref ibias vcb_bias ref_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmref ref_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xrfilter ibias vbn vss sky130_fd_pr__res_high_po w=1.41 l=8
+
+* cascode bias, about 25 uA per branch
+xmbias_n pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbias_pd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbias_pm vcb_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half-unit replica of the cascode on 9 kOhm, so the mirror drains sit near 0.2 V.
+xmbias_c vcb_bias vcb_bias cas_source vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbias cas_source vss vss sky130_fd_pr__res_high_po w=0.35 l=9
+
+* bias hold capacitors
+xcvcb vcb_bias vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcpbias pbias vdd sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvbn1 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcvbn2 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* enable buffer
+xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* cascode gate switch and pull-down
+* Wide transmission gate because the PMOS half has under 0.5 V overdrive at 1.5 V.
+xmsw_n vcb_bias en_d vcb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmsw_p vcb_bias en_b vcb vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xmpull vcb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* charge compensation
+* The cascode gates take about 0.8 pC from vcb_bias when EN rises, a 10% droop on its hold
+* capacitor that the 25 uA branch needs tens of ns to restore. xcgate returns that charge from
+* the EN edge. xcdrain cancels the kick the mirror drains give vbn through Cgd as they rise.
+xcgate en_d vcb_bias sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcdrain en_b vbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* core tail, 84 units
+xmcore_c tail vcb core_mid vss sky130_fd_pr__nfet_01v8 w=672 l=0.15 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
+xmcore core_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
+
+* wire loads, estimated
+cwire_tail tail vss 60f
+cwire_vbn vbn vss 40f
+cwire_vcb vcb vss 40f
+.ends nesvo_tail

@@ -57,6 +57,14 @@ def _series(x, y, x_name="t", y_name="y", allow_complex=False):
 
 # wrdata files
 
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
 def _column_groups(names):
     # ngspice writes a complex vector as two columns under the same name
     # (real, then imaginary). The first column is the scale and is always real.
@@ -117,11 +125,7 @@ def read_wrdata(path, columns):
     if not lines:
         raise MeasurementError(f"{path} is empty")
     names = lines[0][1]
-    try:
-        float(names[0])
-    except ValueError:
-        pass
-    else:
+    if _is_number(names[0]):
         raise MeasurementError(f"{path} has no header line (set wr_vecnames before wrdata)")
     rows = lines[1:]
     if not rows:
@@ -136,14 +140,9 @@ def read_wrdata(path, columns):
     try:
         table = np.array(flat, dtype=float).reshape(len(rows), len(names))
     except ValueError:
-        for number, fields in rows:
-            for field in fields:
-                try:
-                    float(field)
-                except ValueError:
-                    raise MeasurementError(f"{path}:{number}: not a number: "
-                                           f"{field!r}") from None
-        raise
+        number, field = next((number, field) for number, fields in rows
+                             for field in fields if not _is_number(field))
+        raise MeasurementError(f"{path}:{number}: not a number: {field!r}") from None
     bad = ~np.isfinite(table)
     if bad.any():
         row, column = np.argwhere(bad)[0]

@@ -75,6 +75,7 @@ def test_read_single_column_by_name(tmp_path):
 
 GOOD_HEADER = " time            v(outp)         v(outn)\n"
 
+
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     ("\n  \n", "empty"),

@@ -1,0 +1,24 @@
+* NESVO pushing: band 011 at 0.75 V, supply at 1.7 V and 1.9 V
+.include $ROOT/spice/nesvo.spice
+.include $ROOT/benches/fixture.sp
+
+.param band=3 vtune_v=0.75
+vdd vdd 0 {vdd}
+ven ens 0 {vdd}
+ikick xdut.outn xdut.outp pulse(0 5m 100p 10p 10p 90p 1)
+
+.ic v(xdiv.qm)={vdd} v(xdiv.qmb)={vdd-0.4}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save xdut.outp xdut.outn vdd
+foreach level 1.7 1.9
+  alterparam vdd=$level
+  reset
+  tran 2p 12n 0 2p
+  wrdata pushing_{$level}.dat v(xdut.outp) v(xdut.outn) v(vdd)
+  destroy all
+end
+.endc
+.end

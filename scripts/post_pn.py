@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Leeson estimate of phase noise at 1 MHz from 3.2 GHz, labelled as such.
+
+The noise factor is the biased core's output noise over the part that the tank inductors'
+loss resistance makes, from .noise at the core's resonance. Taking only the inductors as
+the reference tank noise overstates F a little, because the varactor and switch losses
+also belong to the tank. The loaded Q and the loss resistance come from AC with the tail
+off, and the amplitude from a transient of the running core.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import nesvo_measure as measure
+
+CARRIER = 3.2e9
+OFFSET = 1e6
+
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+off = measure.read_wrdata(run / "pn_ac_0.dat", ["frequency", "y"])
+on = measure.read_wrdata(run / "pn_ac_1.dat", ["frequency", "y"])
+freq = off["frequency"]
+q_loaded = measure.loaded_q(freq, np.abs(1.0 / off["y"]))
+
+# loss resistance at the running resonance
+susceptance = on["y"].imag
+index = np.where((susceptance[:-1] < 0.0) & (susceptance[1:] >= 0.0))[0]
+if index.size != 1:
+    raise measure.MeasurementError(f"{index.size} resonances with the tail on, expected one")
+i = index[0]
+f_res = freq[i] - susceptance[i] * (freq[i + 1] - freq[i]) / (susceptance[i + 1] - susceptance[i])
+r_parallel = 1.0 / float(np.interp(f_res, freq, off["y"].real))
+
+noise = measure.read_wrdata(run / "pn_noise.dat", ["onoise_spectrum", "onoise_r.xdut.xlt1.r1",
+                                                  "onoise_r.xdut.xlt2.r1"])
+total = float(noise["onoise_spectrum"][0]) ** 2
+tank = float(noise["onoise_r.xdut.xlt1.r1"][0]) ** 2 + float(noise["onoise_r.xdut.xlt2.r1"][0]) ** 2
+factor = measure.noise_factor(total, tank)
+
+tran = measure.read_wrdata(run / "pn_tran.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"])
+running = measure.oscillation(tran["time"], tran["v(xdut.outp)"] - tran["v(xdut.outn)"])
+
+print(f"f_osc_ghz = {running['freq_hz'] / 1e9:.4f}")
+print(f"amplitude_v = {running['amplitude']:.4f}")
+print(f"q_loaded = {q_loaded:.3f}")
+print(f"r_parallel_ohm = {r_parallel:.1f}")
+print(f"noise_factor = {factor:.3f}")
+leeson = measure.leeson_dbc(CARRIER, OFFSET, q_loaded, factor, running["amplitude"], r_parallel, temp_c)
+print(f"leeson_dbc = {leeson:.2f}")

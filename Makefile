@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim test unit signoff pending clean
+.PHONY: all deps tools sim report test unit signoff pending clean
 
 all: sim
 
@@ -24,20 +24,31 @@ sim: deps tools
 	signoff sim signoff/nesvo.toml top --corner tt
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN) doc/top_tt.png
 
+# first-cut design report: operating point at every corner, capacitance budget and start-up parts
+report: deps tools
+	@for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/nesvo.toml oppoint --corner $$corner; done
+	@signoff sim signoff/nesvo.toml caps --corner tt
+	@for corner in tt ss_cold ss_hot; do signoff sim signoff/nesvo.toml parts --corner $$corner; done
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration; the open list is printed whatever the verdict, and the verdict decides
 signoff: tools
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	$(PYTHON) scripts/bench_times.py || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
-	@cat signoff/pending
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
-test: unit signoff pending
+test: unit signoff
 
 clean:
 	rm -rf build

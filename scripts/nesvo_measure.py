@@ -459,6 +459,48 @@ def loaded_q(freq, magnitude):
     return float(math.sqrt(f_low * f_high) / (f_high - f_low))
 
 
+# admittance at a port
+
+def resonances(freq, susceptance):
+    """Frequencies of the parallel resonances: where B goes from inductive to capacitive."""
+    freq, susceptance = _series(freq, susceptance, "freq", "susceptance")
+    before, after = susceptance[:-1], susceptance[1:]
+    index = np.flatnonzero((before < 0.0) & (after >= 0.0))
+    return [float(freq[i] - before[i] * (freq[i + 1] - freq[i]) / (after[i] - before[i]))
+            for i in index]
+
+
+def start_ratio(freq, y_on, y_off):
+    """Negative conductance over loss at the running resonance.
+
+    The loss is the port conductance with the tail off (inductors included), and the
+    negative conductance is that loss less the net conductance with the tail on, both at
+    the frequency where the tail-on susceptance crosses zero.
+    """
+    freq, y_on = _series(freq, y_on, "freq", "y_on", allow_complex=True)
+    _, y_off = _series(freq, y_off, "freq", "y_off", allow_complex=True)
+    found = resonances(freq, y_on.imag)
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} resonances with the tail on, expected one")
+    f0 = found[0]
+    loss = float(np.interp(f0, freq, y_off.real))
+    if loss <= 0.0:
+        raise MeasurementError(f"loss conductance {loss:.4g} S is not positive at {f0:.6g} Hz")
+    net = float(np.interp(f0, freq, y_on.real))
+    negative = loss - net
+    return {"f0_hz": f0, "loss_s": loss, "negative_s": negative, "ratio": negative / loss}
+
+
+def mode_conductance(freq, y):
+    """Conductance at the first parallel resonance of a port, and the least conductance of the sweep."""
+    freq, y = _series(freq, y, "freq", "y", allow_complex=True)
+    found = resonances(freq, y.imag)
+    if not found:
+        raise MeasurementError("no parallel resonance in the sweep")
+    return {"f_hz": found[0], "g_s": float(np.interp(found[0], freq, y.real)),
+            "g_min_s": float(y.real.min())}
+
+
 # step response
 
 def overshoot_pct(t, v, t_step, settle_window=None):

@@ -28,12 +28,7 @@ freq = off["frequency"]
 q_loaded = measure.loaded_q(freq, np.abs(1.0 / off["y"]))
 
 # loss resistance at the running resonance
-susceptance = on["y"].imag
-index = np.where((susceptance[:-1] < 0.0) & (susceptance[1:] >= 0.0))[0]
-if index.size != 1:
-    raise measure.MeasurementError(f"{index.size} resonances with the tail on, expected one")
-i = index[0]
-f_res = freq[i] - susceptance[i] * (freq[i + 1] - freq[i]) / (susceptance[i + 1] - susceptance[i])
+f_res = measure.start_ratio(freq, on["y"], off["y"])["f0_hz"]
 r_parallel = 1.0 / float(np.interp(f_res, freq, off["y"].real))
 
 noise = measure.read_wrdata(run / "pn_noise.dat", ["onoise_spectrum", "onoise_r.xdut.xlt1.r1",

@@ -14,8 +14,9 @@ t = data["time"]
 vco = measure.oscillation(t, data["v(xdut.outp)"] - data["v(xdut.outn)"], window=5e-9)
 clock = measure.oscillation(t, data["v(ckp)"] - data["v(ckn)"], window=5e-9)
 
-# the divider swings less than the tank, so its own floor is lower
-divided = measure.oscillation(t, data["v(qp)"] - data["v(qn)"], window=5e-9, min_amplitude=0.1)
+# The divider swings less than the tank, so its floor is lower, and its window is longer
+# so that a wrong division still gives enough cycles to be read.
+divided = measure.oscillation(t, data["v(qp)"] - data["v(qn)"], window=10e-9, min_amplitude=0.1)
 
 print(f"freq_ghz = {vco['freq_hz'] / 1e9:.5f}")
 print(f"amplitude_v = {vco['amplitude']:.4f}")

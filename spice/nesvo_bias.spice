@@ -8,9 +8,9 @@ xrvg2 vg vss vss sky130_fd_pr__res_high_po w=1.41 l=720 $ 24 times the top leg, 
 xcvg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, ten times the 0.3 pF of gates
 xcvg2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* cross-coupled gate bias, VGX at 2/3 VDD
-xrvx1 vdd vgx vss sky130_fd_pr__res_high_po w=0.69 l=63 $ 30k, 20 uA at 1.8 V
-xrvx2 vgx vss vss sky130_fd_pr__res_high_po w=0.69 l=126.5 $ twice the top leg
+* cross-coupled gate bias, VGX at 0.72 VDD
+xrvx1 vdd vgx vss sky130_fd_pr__res_high_po w=0.69 l=55 $ 26k, 19 uA at 1.8 V
+xrvx2 vgx vss vss sky130_fd_pr__res_high_po w=0.69 l=141.5 $ VGX at 0.72 VDD, so the tail keeps 0.25 V at ss_cold
 xcvx vgx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF behind the pairs' gate resistors
 
 * follower gate, 0.345 VDD

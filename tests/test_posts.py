@@ -1,0 +1,357 @@
+"""Tests of the bench post scripts, run as signoff runs them, on ngspice-style files with known answers."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPTS = ROOT / "scripts"
+
+
+def run_post(name, folder, temp_c=27.0):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=str(temp_c))
+    result = subprocess.run([sys.executable, str(SCRIPTS / name)], capture_output=True,
+                            text=True, cwd=ROOT, env=environment, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        if value:
+            figures[key.strip()] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def write(path, names, columns):
+    # the layout of wrdata with wr_singlescale and wr_vecnames; a complex column is two columns
+    header = " ".join(f"{name:<16}" for name in names)
+    table = np.column_stack(columns)
+    body = "\n".join(" ".join(f"{value: .10e}" for value in row) for row in table)
+    path.write_text(f" {header}\n{body}\n")
+
+
+def time_grid(t_end, step=2e-12, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.5, 1.5, int(1.2 * t_end / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= t_end]
+
+
+def differential(t, freq, amplitude, centre=1.8):
+    half = 0.5 * amplitude * np.sin(2 * np.pi * freq * t)
+    return centre + half, centre - half
+
+
+def tank_admittance(freq, conductance, f0):
+    # 2 nH across the tank, with the capacitance that resonates at f0
+    inductance = 2e-9
+    capacitance = 1.0 / ((2 * np.pi * f0) ** 2 * inductance)
+    w = 2 * np.pi * freq
+    return conductance + 1j * (w * capacitance - 1.0 / (w * inductance))
+
+
+def write_admittance(path, freq, y):
+    write(path, ["frequency", "y", "y"], [freq, y.real, y.imag])
+
+
+# top
+
+def write_top(folder, f_vco=3.2e9, f_divided=1.6e9):
+    t = time_grid(12e-9)
+    outp, outn = differential(t, f_vco, 1.0)
+    ckp, ckn = differential(t, f_vco, 0.6, 1.5)
+    qp, qn = differential(t, f_divided, 0.4, 1.4)
+    write(folder / "top.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(ckp)", "v(ckn)", "v(qp)", "v(qn)"],
+          [t, outp, outn, ckp, ckn, qp, qn])
+
+
+def test_top_ratio_of_two(tmp_path):
+    write_top(tmp_path)
+    code, figures, _ = run_post("post_top.py", tmp_path)
+    assert code == 0
+    assert figures["div_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["freq_ghz"] == pytest.approx(3.2, rel=1e-3)
+    assert figures["amplitude_v"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_top_catches_a_divide_by_four(tmp_path):
+    write_top(tmp_path, f_divided=0.8e9)
+    code, figures, _ = run_post("post_top.py", tmp_path)
+    assert code == 0
+    assert figures["div_ratio"] == pytest.approx(4.0, abs=2e-3)
+
+
+def test_top_fails_without_its_file(tmp_path):
+    code, figures, _ = run_post("post_top.py", tmp_path)
+    assert code != 0 and "div_ratio" not in figures
+
+
+# tune
+
+def write_tune(folder, ends, dead=None):
+    t = time_grid(12e-9, seed=3)
+    for band, (f_low_tuning, f_high_tuning) in enumerate(ends):
+        for tuning, freq in (("0.3", f_low_tuning), ("1.2", f_high_tuning)):
+            amplitude = 0.8 * np.ones_like(t)
+            if dead == (band, tuning):
+                amplitude = 0.8 * np.exp(-t / 2e-9)
+            half = 0.5 * amplitude * np.sin(2 * np.pi * freq * t)
+            write(folder / f"tune_{band}_{tuning}.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"],
+                  [t, 1.8 + half, 1.8 - half])
+
+
+def band_ends(step=0.1e9, span=0.15e9, top=3.65e9):
+    # frequency falls as the code rises and as VTUNE rises
+    return [(top - band * step, top - band * step - span) for band in range(8)]
+
+
+def test_tune_covered_range(tmp_path):
+    write_tune(tmp_path, band_ends())
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code == 0
+    assert figures["f_max_ghz"] == pytest.approx(3.65, rel=1e-3)
+    assert figures["f_min_ghz"] == pytest.approx(3.65 - 0.7 - 0.15, rel=1e-3)
+    assert figures["gap_mhz"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_tune_gap_between_bands(tmp_path):
+    # 150 MHz steps against 100 MHz of tuning leave 50 MHz gaps inside 3.0 to 3.4 GHz
+    write_tune(tmp_path, band_ends(step=0.15e9, span=0.1e9, top=3.9e9))
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code == 0
+    assert figures["gap_mhz"] == pytest.approx(50.0, abs=3.0)
+
+
+def test_tune_voids_a_band_that_does_not_oscillate(tmp_path):
+    write_tune(tmp_path, band_ends(), dead=(7, "1.2"))
+    code, figures, error = run_post("post_tune.py", tmp_path)
+    assert code != 0 and "gap_mhz" not in figures
+    assert "MeasurementVoid" in error
+
+
+def test_tune_fails_on_a_garbled_file(tmp_path):
+    write_tune(tmp_path, band_ends())
+    path = tmp_path / "tune_4_0.3.dat"
+    path.write_text(path.read_text().replace("e-", "x-", 3))
+    code, _, _ = run_post("post_tune.py", tmp_path)
+    assert code != 0
+
+
+# gm
+
+def write_gm(folder, loss, net):
+    freq = np.linspace(2e9, 4.5e9, 501)
+    high = np.linspace(4.5e9, 32.5e9, 561)
+    for tuning, f0 in (("0.3", 2.8e9), ("1.2", 2.65e9)):
+        write_admittance(folder / f"gm_{tuning}_0.dat", freq, tank_admittance(freq, loss[tuning], f0 * 1.02))
+        write_admittance(folder / f"gm_{tuning}_1.dat", freq, tank_admittance(freq, net[tuning], f0))
+        mode = 5e-3 + 1j * (2 * np.pi * high * 0.1e-12 - 1 / (2 * np.pi * high * 0.44e-9))
+        write_admittance(folder / f"gm_lc_{tuning}_1.dat", high, mode)
+
+
+@pytest.mark.parametrize("worse", ["0.3", "1.2"])
+def test_gm_takes_the_worse_tuning_end(tmp_path, worse):
+    loss = {"0.3": 4e-3, "1.2": 4e-3}
+    net = {"0.3": -8e-3, "1.2": -8e-3}
+    net[worse] = -4e-3
+    write_gm(tmp_path, loss, net)
+    code, figures, _ = run_post("post_gm.py", tmp_path)
+    assert code == 0
+    assert figures["ratio"] == pytest.approx(2.0, abs=1e-3)
+    other = "1.2" if worse == "0.3" else "0.3"
+    assert figures[f"ratio_{other.replace('.', 'p')}"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["lc_mode_g_ms"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_gm_fails_on_a_missing_sweep(tmp_path):
+    write_gm(tmp_path, {"0.3": 4e-3, "1.2": 4e-3}, {"0.3": -8e-3, "1.2": -8e-3})
+    (tmp_path / "gm_1.2_0.dat").unlink()
+    code, _, _ = run_post("post_gm.py", tmp_path)
+    assert code != 0
+
+
+# startup
+
+def write_startup(folder, t90=6e-9, tail_at_kick=4.0e-3):
+    t = time_grid(40e-9, seed=5)
+    # envelope from the kick at 2 ns, rising as a first-order step to 1 V
+    tau = (t90 - 2e-9) / math.log(10.0)
+    envelope = np.where(t > 2e-9, 1.0 - np.exp(-(t - 2e-9) / tau), 0.0)
+    half = 0.5 * envelope * np.sin(2 * np.pi * 3.0e9 * t)
+    tail = np.where(t < 2.5e-9, tail_at_kick, 4.2e-3)
+    write(folder / "startup.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)",
+                                   "v(xdut.pw)", "tail"],
+          [t, 1.8 + half, 1.8 - half, np.full_like(t, 1.72), np.full_like(t, 1.29),
+           np.full_like(t, 1.09), tail])
+
+
+def test_startup_time_and_bias_error(tmp_path):
+    write_startup(tmp_path)
+    code, figures, _ = run_post("post_startup.py", tmp_path)
+    assert code == 0
+    assert figures["t90_ns"] == pytest.approx(6.0, abs=0.3)
+    assert figures["tail_error_pct"] == pytest.approx(100 * (4.0 - 4.2) / 4.2, abs=0.05)
+    assert figures["vg_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_startup_fails_without_its_file(tmp_path):
+    code, _, _ = run_post("post_startup.py", tmp_path)
+    assert code != 0
+
+
+# pn
+
+def write_pn(folder, factor=4.0, amplitude=0.8, conductance=3e-3, f0=3.2e9):
+    freq = np.linspace(2e9, 4.5e9, 501)
+    write_admittance(folder / "pn_ac_0.dat", freq, tank_admittance(freq, conductance, f0))
+    write_admittance(folder / "pn_ac_1.dat", freq, tank_admittance(freq, -conductance, f0))
+    tank = 1e-9
+    total = tank * math.sqrt(factor)
+    write(folder / "pn_noise.dat", ["frequency", "noise1.onoise_spectrum", "noise1.onoise_r.xdut.xlt1.r1",
+                                    "noise1.onoise_r.xdut.xlt2.r1"],
+          [np.array([f0]), np.array([total]), np.array([tank / math.sqrt(2)]),
+           np.array([tank / math.sqrt(2)])])
+    t = time_grid(12e-9, seed=7)
+    outp, outn = differential(t, f0, amplitude)
+    write(folder / "pn_tran.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"], [t, outp, outn])
+
+
+def leeson(factor, amplitude, resistance, q, temp_c=27.0):
+    power = amplitude ** 2 / (2 * resistance)
+    return 10 * math.log10(2 * factor * 1.380649e-23 * (temp_c + 273.15) / power
+                           * (1 + (3.2e9 / (2 * q * 1e6)) ** 2))
+
+
+def test_pn_leeson_from_its_parts(tmp_path):
+    write_pn(tmp_path)
+    code, figures, _ = run_post("post_pn.py", tmp_path)
+    assert code == 0
+    assert figures["noise_factor"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["r_parallel_ohm"] == pytest.approx(1 / 3e-3, rel=1e-3)
+    # Q of 2 nH against 333 Ohm at 3.2 GHz
+    q = (1 / 3e-3) / (2 * np.pi * 3.2e9 * 2e-9)
+    assert figures["q_loaded"] == pytest.approx(q, rel=1e-2)
+    assert figures["leeson_dbc"] == pytest.approx(leeson(4.0, 0.8, 1 / 3e-3, q), abs=0.1)
+
+
+def test_pn_doubled_noise_factor_costs_3_db(tmp_path):
+    write_pn(tmp_path, factor=4.0)
+    _, low, _ = run_post("post_pn.py", tmp_path)
+    write_pn(tmp_path, factor=8.0)
+    _, high, _ = run_post("post_pn.py", tmp_path)
+    assert high["leeson_dbc"] - low["leeson_dbc"] == pytest.approx(10 * math.log10(2), abs=0.02)
+
+
+def test_pn_fails_on_a_missing_noise_file(tmp_path):
+    write_pn(tmp_path)
+    (tmp_path / "pn_noise.dat").unlink()
+    code, figures, _ = run_post("post_pn.py", tmp_path)
+    assert code != 0 and "leeson_dbc" not in figures
+
+
+# buffer
+
+@pytest.mark.parametrize("swings", [(0.5, 0.45), (0.45, 0.5)])
+def test_buffer_takes_the_smaller_swing(tmp_path, swings):
+    t = time_grid(12e-9, seed=9)
+    for case, swing, freq in (("high", swings[0], 3.6e9), ("low", swings[1], 2.8e9)):
+        ckp, ckn = differential(t, freq, swing, 1.5)
+        write(tmp_path / f"buffer_{case}.dat", ["time", "v(ckp)", "v(ckn)"], [t, ckp, ckn])
+    code, figures, _ = run_post("post_buffer.py", tmp_path)
+    assert code == 0
+    assert figures["swing_mv"] == pytest.approx(450.0, rel=1e-2)
+
+
+# power
+
+def write_power(folder, supply=6.0e-3, volts=1.8):
+    t = time_grid(12e-9, seed=11)
+    outp, outn = differential(t, 3.2e9, 1.0)
+    current = supply + 1e-3 * np.sin(2 * np.pi * 6.4e9 * t)
+    write(folder / "power.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(vdd)", "supply"],
+          [t, outp, outn, np.full_like(t, volts), current])
+
+
+def test_power_of_a_known_supply_current(tmp_path):
+    write_power(tmp_path)
+    code, figures, _ = run_post("post_power.py", tmp_path)
+    assert code == 0
+    assert figures["total_mw"] == pytest.approx(10.8, rel=2e-3)
+    assert figures["supply_ma"] == pytest.approx(6.0, rel=2e-3)
+
+
+# pushing
+
+@pytest.mark.parametrize("slope", [50e6, -50e6])
+def test_pushing_magnitude_and_sign(tmp_path, slope):
+    t = time_grid(12e-9, seed=13)
+    for level in ("1.7", "1.9"):
+        freq = 3.2e9 + slope * (float(level) - 1.7)
+        outp, outn = differential(t, freq, 1.0)
+        write(tmp_path / f"pushing_{level}.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(vdd)"],
+              [t, outp, outn, np.full_like(t, float(level))])
+    code, figures, _ = run_post("post_pushing.py", tmp_path)
+    assert code == 0
+    assert figures["mhz_per_v"] == pytest.approx(50.0, rel=2e-2)
+    assert figures["signed_mhz_per_v"] == pytest.approx(slope / 1e6, rel=2e-2)
+
+
+def test_pushing_refuses_a_run_at_the_wrong_supply(tmp_path):
+    t = time_grid(12e-9, seed=13)
+    for level in ("1.7", "1.9"):
+        outp, outn = differential(t, 3.2e9, 1.0)
+        write(tmp_path / f"pushing_{level}.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(vdd)"],
+              [t, outp, outn, np.full_like(t, 1.8)])
+    code, _, _ = run_post("post_pushing.py", tmp_path)
+    assert code != 0
+
+
+# bias
+
+def write_bias(folder, well=2e-9, overshoot=0.2):
+    t = time_grid(12e-9, seed=15)
+    outp, outn = differential(t, 3.2e9, 1.0)
+    write(folder / "bias_well.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "well"],
+          [t, outp, outn, np.full_like(t, well)])
+    t = np.linspace(0.0, 60e-9, 6001)
+    after = np.clip(t - 10e-9, 0.0, None)
+    # second-order step of 7 mV whose first peak overshoots by the given share
+    zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
+    wn = 2 * np.pi / 4e-9
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    response = 1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta * wn / wd * np.sin(wd * after))
+    write(folder / "bias_step.dat", ["time", "v(xdut.pw)"], [t, 1.09 + 7e-3 * response])
+
+
+def test_bias_well_current_and_overshoot(tmp_path):
+    write_bias(tmp_path)
+    code, figures, _ = run_post("post_bias.py", tmp_path)
+    assert code == 0
+    assert figures["well_current_ua"] == pytest.approx(2e-3, rel=1e-3)
+    assert figures["well_current_signed_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_bias_reverse_leakage_is_held_by_its_magnitude(tmp_path):
+    write_bias(tmp_path, well=-3e-9)
+    code, figures, _ = run_post("post_bias.py", tmp_path)
+    assert code == 0
+    assert figures["well_current_ua"] == pytest.approx(3e-3, rel=1e-3)
+    assert figures["well_current_signed_na"] == pytest.approx(-3.0, rel=1e-3)
+
+
+# parts
+
+def test_parts_ratios(tmp_path):
+    freq = np.linspace(2e9, 6e9, 801)
+    for part, net in (("whole", -8e-3), ("cross", -7e-3), ("colpitts", 3e-3), ("shorted_lc", -7.5e-3)):
+        write_admittance(tmp_path / f"parts_{part}_0.dat", freq, tank_admittance(freq, 4e-3, 2.9e9))
+        write_admittance(tmp_path / f"parts_{part}_1.dat", freq, tank_admittance(freq, net, 2.8e9))
+    code, figures, _ = run_post("post_parts.py", tmp_path)
+    assert code == 0
+    assert figures["whole_ratio"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["cross_ratio"] == pytest.approx(2.75, abs=1e-3)
+    assert figures["colpitts_ratio"] == pytest.approx(0.25, abs=1e-3)

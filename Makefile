@@ -10,7 +10,7 @@ TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 all: sim
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # tools the benches and checks call; a missing one fails here, never later as a skip
 tools:

@@ -1,0 +1,140 @@
+NESVO design review
+===================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. Each finding below names the case that breaks the plan, how the plan or the design
+answers it, and the test or run that covers it. Figures are from the schematic (no layout is
+drawn yet) and name the run that made them. A run marked "not yet run" belongs to a part that
+is not built, and its row stands in ``signoff/pending``.
+
+The second group (N1 to N3) came from a later reading of the plan and the specification, with
+nothing simulated at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - Start-up margin at ss_hot and ss_cold: with the cross-coupled gates taken from XP/XN, the
+       lower pair reaches the tank only through the small swing at XP, so the ratio is near 1.3.
+     - serious
+     - Cross-coupled gates driven from the opposite tank node through 2.9 pF Cc, so the
+       Colpitts devices cascode the lower pair. M1/M2 are 200 um wide (gm1 27.8 mS at tt from
+       ``make report``, oppoint bench).
+     - ``gm`` bench, ``startup_margin`` row at ss_cold and ss_hot with 30 samples (2.10 at
+       ss_hot, mean less 3 sigma, schematic). ``parts`` bench in ``make report`` gives the
+       shares at tt: whole core 2.87, cross-coupled path alone 2.84, Colpitts path alone 0.02.
+   * - R2
+     - Start-up time at the slow corners: with EN cutting every branch, the tail gate and the
+       VGX gates settle for several ns, so the 1 fC kick decays before there is gain.
+     - serious
+     - Bias stays on while EN is low. EN switches only the cascode gates, through a
+       transmission gate from a MIM-held node, with charge compensation from the EN edge.
+     - ``startup`` bench prints tail current, VG, VGX and PW at the kick against their final
+       values (tail within 2.4 %, VG, VGX and PW within 1.4 % at tt). ``startup_time`` at
+       every corner, 9.3 ns worst (ss_hot).
+   * - R3
+     - Range at ss: the plan left too little capacitance for the off switches and the varactor
+       minimum, so the top band reached only 3.35 GHz with the capacitors high.
+     - serious
+     - Separate budget lines. The design ended with more fixed capacitance (1.77 pF a side,
+       small signal) and a larger varactor than the plan's lines, and covers the range with
+       margin at every corner (see ``doc/design_notes.md``).
+     - ``tune`` bench at every corner: 2.59 to 3.45 GHz at ss_hot, 2.87 to 3.74 GHz at ff_hot,
+       no gap. ``caps`` bench in ``make report`` lists the capacitance a side by budget line
+       at tt.
+   * - R4
+     - Extracted core: an n-well inside the deep n-well is the deep n-well's node, so the
+       varactor wells would short VTUNE to VDD, and one p-well would forward-bias the tail
+       sources.
+     - serious
+     - Deep n-well under the pairs only, with two isolated p-wells (PW, TAIL); varactor wells
+       4.5 um away; tail and switches in the substrate. The schematic keeps PW, TAIL, VTUNE,
+       VDD and VSS apart.
+     - LVS of the drawn core with those five nets separate, and ``tune`` on the extracted core:
+       not yet run, the core is not drawn.
+   * - R5
+     - Tune and model benches read a period from a core that may not oscillate, or whose
+       amplitude still grows.
+     - serious
+     - Each frequency is read over the last 2.5 ns, and the run is void when the amplitude is
+       under 0.2 V or moves by more than 2 %. Runs start from a 0.5 pC kick, not from an
+       ``.ic`` on the tank (see the design notes).
+     - ``tests/test_measure.py`` (damped and growing rings void) and
+       ``tests/test_posts.py::test_tune_voids_a_band_that_does_not_oscillate``. ``tune`` at
+       every corner.
+   * - R6
+     - Search: a target within one count of a band midpoint is decided by counter phase.
+     - serious
+     - Last comparison over eight windows; a miss is counted only beyond one count of the
+       comparison that chose the band.
+     - Model bench (``search`` row) and logic bench cases at band midpoints: not yet run, the
+       band search is not built.
+   * - R7
+     - Band search with a stopped VCO/64 clock: the reference side waits forever or reads a
+       stale count, and the code wraps at its ends.
+     - serious
+     - Result cleared when the window opens and returned with a valid toggle, 300-cycle
+       time-out with a fault output, asynchronous reset of the VCO/64 domain, ends held.
+     - Logic bench cases (stopped clock, dead band, targets beyond both ends) and the Icarus
+       reset test: not yet run.
+   * - R8
+     - Model bench CPU time: forty transients long enough for start-up take 1000 ns a corner.
+     - serious
+     - One run a band with VTUNE stepped, plus one kicked start-up.
+     - Bench times in the README from the CI run; the model bench is not built yet.
+   * - R9
+     - Amplitude: (2/pi)·I·R gives about 0.65 V, not 1.0 V, which leaves the stretch phase
+       noise about 1 dB.
+     - minor
+     - Amplitude budgeted as (2/pi)·I·R. The built tank's parallel resistance is about
+       340 Ohm differential at 3.3 GHz rather than 253 Ohm, so the core swings about 1.1 V
+       peak differential at tt (``pn`` and ``top`` benches).
+     - ``pn`` bench at every corner: Leeson estimate -118.8 dBc/Hz worst (ss_hot), -119.3 at tt.
+   * - R10
+     - Headroom: with the cross-coupled drains at 0.65 V and TAIL rising with the higher gate,
+       M1 leaves saturation at 0.1 V of swing.
+     - minor
+     - VG at 0.96 VDD, M1/M2 wells at TAIL, VGX raised from 0.67 to 0.72 VDD so that TAIL
+       keeps 0.26 V at ss_cold.
+     - ``oppoint`` bench in ``make report`` at every corner (README table).
+   * - R11
+     - Well current: the limit holds only while each Colpitts source junction stays under
+       about 17 um2 and VBS at 100 C under about 0.2 V.
+     - minor
+     - M3/M4 have their drains outside, 14.5 um2 of source each. VBS at 100 C is 0.197 V at
+       ss_hot and reverse at ff_hot.
+     - ``bias`` bench at 100 C at every corner: 0.0011 uA worst. The planted fault that halves
+       the follower divider's top leg is not caught (0.047 uA against 1 uA) and is listed.
+   * - N1
+     - Band search picks the band nearest the target at 0.75 V, but a nonlinear varactor may
+       leave that band unable to reach the target at either tuning end, with every row passing.
+     - serious
+     - For the model bench: any target outside the chosen band's 0.3 to 1.2 V range fails, at
+       every corner. Our varactor runs in inversion, with the n-well at VTUNE, so its change
+       is split about 0.75 V differently from the case; the split is measured when the model
+       bench steps VTUNE.
+     - Not built yet; the rule stands in ``signoff/pending`` (``model_range_check``).
+   * - N2
+     - Start-up ratio on the extracted core: an admittance at the core's terminals cannot tell
+       loss from gain, and dividing by the inductors' loss alone reads 1.52 where the truth is
+       1.34.
+     - serious
+     - Already handled: the ``gm`` bench takes the loss as the port conductance with the tail
+       off (EN low), inductors included, and the negative conductance as that loss less the
+       net conductance with the tail on, both at the tail-on resonance.
+     - ``tests/test_admittance.py::test_start_ratio_counts_all_of_the_tank_loss`` (the case's
+       own numbers give 1.34); ``gm`` bench at ss_cold and ss_hot.
+   * - N3
+     - A search restarted after a time-out adds to the old count, because the stopped VCO/64
+       domain never saw the window close, and ends about 300 MHz low with no fault.
+     - serious
+     - The VCO/64 counter, window synchroniser and valid toggle are reset asynchronously after
+       each time-out and at each search start, with synchronised release.
+     - Stop-and-restart sequence in the logic bench: not built yet; the rule stands in
+       ``signoff/pending`` (``band_search``).

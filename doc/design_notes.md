@@ -1,0 +1,119 @@
+# NESVO design notes
+
+Each note is a failure met while building the first cut, with its cause and the fix. Figures
+are from the schematic and name the bench that showed them.
+
+## Core and tank
+
+**Accumulation-mode varactor had a Q of 5.** With the gate biased at mid-supply and the n-well
+at VTUNE, a pfet_01v8 varactor (W 100 um, L 0.5 um) read 0.37 pF at a Q of 5.6 at 3.2 GHz and
+0.3 V (trial AC run at tt). The accumulation charge comes through the well resistance. We run
+the varactor in inversion instead, gate held at VSS through res_high_po and the n-well with the
+diffusions at VTUNE, where the holes come from the p+ diffusions. L = 0.35 um gives a Q of 30
+at the low end and over 100 at the high end. Note that the capacitance now rises with VTUNE,
+so the frequency falls as VTUNE rises, which is the opposite of the plan's sign. The PLL's
+charge-pump polarity must follow.
+
+**The first tank ran at 4.4 GHz.** Band 011 at 0.75 V oscillated at 4.40 GHz (trial transient
+at tt), about 1.3 pF a side. A 0.5 pF MIM across the tank (1.0 pF a side), a larger varactor
+(W 280 um behind 2.6 pF) and 0.17 pF bank units brought the range to 2.74 to 3.61 GHz at tt
+(``tune`` bench). The capacitance ended up split differently from the plan's budget lines, by
+the ``caps`` bench at tt (small signal at the DC point, a side): 1.77 pF fixed against the
+plan's 1.50, 0.26 pF of varactor minimum against 0.13, and 0.12 pF for the off bank against
+0.28. The cross-coupled gates through Cc take 0.58 pF of the fixed part. The varactor is larger
+than planned because its span shrinks at full swing, from 0.33 pF small signal to about
+0.2 pF in the ``tune`` runs. The range still holds at every corner on the schematic, with
+49 MHz of margin at the top at ss_hot.
+
+**The Colpitts path and the coupling inductors add little at 3.2 GHz.** The ``parts`` bench at
+tt gives a lowest-band ratio of 2.87 for the whole core, 2.84 without C1 and 2.84 with the
+coupling inductors shorted, while the Colpitts path alone (Cc removed) gives 0.02. M3/M4 carry
+the current that M1/M2 force through the coupling inductors, so their own gm hardly reaches
+the tank, and the SP/XP node capacitance (about 0.3 pF) steals little current at 3.2 GHz.
+Raising C1 to 2 pF lifted the ss_hot ratio only from 2.25 to 2.36 (trial AC runs). The start-up
+margin is carried by the cross-coupled pair. This is open for the next design pass, and the
+datasheet must say it.
+
+**The kit's pw2dn diode stalled the transient.** With ``sky130_fd_pr__model__parasitic__diode_pw2dn``
+from PW to VDD (600 um2), the transient stopped at its first steps with "timestep too small",
+and the operating point showed tens of uA into a pA diode. The model's series resistance scales
+with area to about 1e-12 Ohm at these areas and corrupts the solution (the pw2nd diode has the
+same flaw). The p-well to deep n-well junctions of PW and TAIL are therefore carried as
+estimated capacitors (190 fF and 250 fF) until the core is extracted.
+
+**A tank .ic started the inductors with 125 mA.** Forcing OUTP and OUTN to VDD ± 0.25 V with
+``.ic`` makes the operating point drive that voltage through the inductors' 2 Ohm, so the tank
+started at 3.8 V and its amplitude still drifted by 2 % at 12 ns, which voided the ``tune``
+run. Frequency benches now start from a 0.5 pC differential kick at 100 ps. In a trial transient
+at tt, band 111 at 1.2 V was steady to within 0.2 % from 6 ns on.
+
+**The tail cascode was in triode at ss_cold.** With VGX at 2/3 VDD, TAIL sat at 0.19 V at
+ss_cold (``oppoint`` bench) because VGS1 is 0.81 V there, and the cascode had 0.08 V too
+little. VGX now sits at 0.72 VDD, which gives TAIL 0.26 V and 4.20 mA at ss_cold, and still
+leaves M1 0.24 V above its saturation voltage at ss_hot.
+
+**PW sits lower than the plan's table.** The follower is set for VBS rather than for the plan's
+PW levels, because VGS3 at 2.1 mA is about 0.75 V at ss_cold, not 0.60 V. VBS is 0.42 V at
+ss_cold, 0.20 V at ss_hot, 0.14 V at tt and -0.23 V at ff_hot (``oppoint`` bench), so at
+ff_hot the well is slightly reverse biased.
+
+## Tail, buffer and divider
+
+**Cascode-bias charge sharing.** Switching the cascode gates onto their hold capacitor dropped
+it by about 116 mV, and the 25 uA branch needed tens of ns to restore it, so the tail current
+was 7.8 % low 2 ns after EN. A MIM from the buffered EN edge now returns that charge.
+
+**Cascode bias taken from the reference path.** An early tail took its cascode bias from a
+resistor between IBIAS and the mirror gate. The gate droop then starved the mirror and the
+current sagged 9 % over 60 ns. The cascode bias now has its own branch.
+
+**Mirror drains kicked the mirror gate.** When EN rises the mirror drains go from 0 to 0.23 V,
+and their Cgd lifted the gate by 7 mV, a 5 % current error settling over hundreds of ns. A
+small MIM from the inverted EN cancels the kick.
+
+**Slow switch at ss_cold.** The first transmission gate and EN inverters gave only 4 % of the
+final current at 2 ns at ss_cold, because the PMOS half has under 0.5 V of overdrive at 1.5 V.
+Both were widened.
+
+**The suggested mirror unit left no cascode headroom.** A 2/0.5 um unit needs VGS 0.95 V and
+VDSAT 0.25 V at 50 uA, which uses the whole 0.25 V at TAIL. The unit is 8/0.5 um.
+
+**The divider did not toggle at ss and ff_hot.** With the clock bias at VDD/2 the latch tails
+went into triode at ss, and at ff_hot the narrow clock pair could not steer the current. The
+clock is now AC-coupled and biased about 0.3 V above the tail diode, and the clock and latch
+pairs were widened.
+
+## Body bias
+
+**Load-step overshoot on PW.** With 1.8 pF on the follower gate, a 20 uA load step overshot by
+21 %, because the PMOS's Cgs kicked the high-impedance gate node. That node now has 11 pF.
+
+**Slow tail on a supply step.** With the follower gate decoupled only to VSS, a supply step
+took 222 ns to settle to 5 %, since the gate divider's RC is about 75 ns. A third of that
+capacitance now goes to VDD, in the divider's ratio, and the step settles in 6 to 17 ns.
+
+## Benches and measurements
+
+**``{vdd}`` does not expand inside ``.control``.** A deck that set EN to ``{vdd}`` with ``alter``
+failed in every run. The benches set sources from parameters and change them with
+``alterparam`` and ``reset``.
+
+**``alter`` of an AC magnitude is lost on ``reset``.** The ``pn`` bench first divided by a zero
+AC response. Its test current source keeps its AC value, and ``.noise`` takes its gain from
+that source, since an ideal current source adds no noise.
+
+**Straight-line Q read 1.5 % low.** Q from linear interpolation of |Z| on a coarse AC grid read
+24.49 for a tank of 24.87. Parabolas fitted to 1/|Z|^2 give 24.85.
+
+**A divide-by-four voided instead of failing.** The ``top`` post script read the divided clock
+over 5 ns, where a divide-by-four gives too few cycles and the run is void. The divided clock
+is read over 10 ns, so a wrong ratio is printed and fails its row.
+
+## Planted faults
+
+**The divider fault of the plan is not caught.** Halving the top leg of the follower's gate
+divider raises PW by about 0.3 V. At ss_hot and 100 C the well current rises from 0.0011 uA to
+0.047 uA, still under the 1 uA of ``well_current``, because the kit's source junctions leak
+about a thousand times less than the plan's estimate. The fault stays in the configuration as
+a listed miss until a guard that this slip can fail is chosen. No limit was changed and the
+design was not weakened to catch it.

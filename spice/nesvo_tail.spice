@@ -23,22 +23,23 @@ xcvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xcvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * enable buffer
-xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * cascode gate switch and pull-down
-* Wide transmission gate because the PMOS half has under 0.5 V overdrive at 1.5 V.
+* Wide transmission gate, PMOS-heavy, because the NMOS half passes about 1 V with under
+* 0.5 V of overdrive at 1.5 V; the cascode gates then settle within 1.5 ns at ss_cold.
 xmsw_n vcb_bias en_d vcb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmsw_p vcb_bias en_b vcb vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+xmsw_p vcb_bias en_b vcb vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 xmpull vcb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * charge compensation
 * The cascode gates take about 0.8 pC from vcb_bias when EN rises, a 10% droop on its hold
 * capacitor that the 25 uA branch needs tens of ns to restore. xcgate returns that charge from
 * the EN edge. xcdrain cancels the kick the mirror drains give vbn through Cgd as they rise.
-xcgate en_d vcb_bias sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcgate en_d vcb_bias sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcdrain en_b vbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * core tail, 84 units

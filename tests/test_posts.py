@@ -186,6 +186,9 @@ def write_startup(folder, t90=6e-9, tail_at_kick=4.0e-3):
                                    "v(xdut.pw)", "tail"],
           [t, 1.8 + half, 1.8 - half, np.full_like(t, 1.72), np.full_like(t, 1.29),
            np.full_like(t, 1.09), tail])
+    # the operating point with EN high, one row whose first column stands as the scale
+    write(folder / "startup_settled.dat", ["v(xdut.vg)", "v(xdut.vgx)", "v(xdut.pw)", "tail"],
+          [np.array([1.72]), np.array([1.29]), np.array([1.10]), np.array([4.2e-3])])
 
 
 def test_startup_time_and_bias_error(tmp_path):
@@ -195,6 +198,14 @@ def test_startup_time_and_bias_error(tmp_path):
     assert figures["t90_ns"] == pytest.approx(6.0, abs=0.3)
     assert figures["tail_error_pct"] == pytest.approx(100 * (4.0 - 4.2) / 4.2, abs=0.05)
     assert figures["vg_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pw_error_pct"] == pytest.approx(100 * (1.09 - 1.10) / 1.10, abs=1e-3)
+
+
+def test_startup_fails_without_its_settled_bias(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "startup_settled.dat").unlink()
+    code, _, _ = run_post("post_startup.py", tmp_path)
+    assert code != 0
 
 
 def test_startup_fails_without_its_file(tmp_path):

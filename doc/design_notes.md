@@ -75,6 +75,15 @@ small MIM from the inverted EN cancels the kick.
 final current at 2 ns at ss_cold, because the PMOS half has under 0.5 V of overdrive at 1.5 V.
 Both were widened.
 
+**The core tail was 40 % low at the kick at ss_cold.** In the whole circuit (``startup`` bench
+at ss_cold) the tail carried 2.5 mA of its 4.2 mA at 2 ns. The EN inverters took 0.7 ns, and
+the transmission gate's NMOS half, passing about 1 V from a 1.5 V supply, left the cascode gates
+rising for another 2 ns. The EN inverters are three times wider, the gate's PMOS half is
+360 um, and the charge-return MIM from the buffered EN grew from 15 to 18 um a side for the
+larger gate. The tail is now within 2.7 % of its settled value at the kick at every corner.
+The bench compares with the DC operating point with EN high, because the running core moves
+the tail current and VGX by a few percent on its own.
+
 **The suggested mirror unit left no cascode headroom.** A 2/0.5 um unit needs VGS 0.95 V and
 VDSAT 0.25 V at 50 uA, which uses the whole 0.25 V at TAIL. The unit is 8/0.5 um.
 

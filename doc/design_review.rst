@@ -4,7 +4,8 @@ NESVO design review
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan. Each finding below names the case that breaks the plan, how the plan or the design
 answers it, and the test or run that covers it. Figures are from the schematic (no layout is
-drawn yet) and name the run that made them. A run marked "not yet run" belongs to a part that
+drawn yet) and come from the CI run (``bash .ci/run`` on a clean clone of commit f455aad)
+unless another run is named. A run marked "not yet run" belongs to a part that
 is not built, and its row stands in ``signoff/pending``.
 
 The second group (N1 to N3) came from a later reading of the plan and the specification, with
@@ -26,7 +27,7 @@ nothing simulated at the time.
      - Cross-coupled gates driven from the opposite tank node through 2.9 pF Cc, so the
        Colpitts devices cascode the lower pair. M1/M2 are 200 um wide (gm1 27.8 mS at tt from
        ``make report``, oppoint bench).
-     - ``gm`` bench, ``startup_margin`` row at ss_cold and ss_hot with 30 samples (2.10 at
+     - ``gm`` bench, ``startup_margin`` row at ss_cold and ss_hot with 30 samples (2.12 at
        ss_hot, mean less 3 sigma, schematic). ``parts`` bench in ``make report`` gives the
        shares at tt: whole core 2.87, cross-coupled path alone 2.84, Colpitts path alone 0.02.
    * - R2
@@ -34,10 +35,11 @@ nothing simulated at the time.
        VGX gates settle for several ns, so the 1 fC kick decays before there is gain.
      - serious
      - Bias stays on while EN is low. EN switches only the cascode gates, through a
-       transmission gate from a MIM-held node, with charge compensation from the EN edge.
-     - ``startup`` bench prints tail current, VG, VGX and PW at the kick against their final
-       values (tail within 2.4 %, VG, VGX and PW within 1.4 % at tt). ``startup_time`` at
-       every corner, 9.3 ns worst (ss_hot).
+       PMOS-heavy transmission gate from a MIM-held node, with charge returned from the EN
+       edge (widened after the first cut read 40 % low at ss_cold).
+     - ``startup`` bench prints tail current, VG, VGX and PW at the kick against their
+       settled operating point: tail within 2.7 %, VG, VGX and PW within 2.1 % at every
+       corner. ``startup_time`` at every corner, 8.7 ns worst (ss_hot).
    * - R3
      - Range at ss: the plan left too little capacitance for the off switches and the varactor
        minimum, so the top band reached only 3.35 GHz with the capacitors high.
@@ -45,7 +47,7 @@ nothing simulated at the time.
      - Separate budget lines. The design ended with more fixed capacitance (1.77 pF a side,
        small signal) and a larger varactor than the plan's lines, and covers the range with
        margin at every corner (see ``doc/design_notes.md``).
-     - ``tune`` bench at every corner: 2.59 to 3.45 GHz at ss_hot, 2.87 to 3.74 GHz at ff_hot,
+     - ``tune`` bench at every corner: 2.59 to 3.44 GHz at ss_hot, 2.87 to 3.73 GHz at ff_hot,
        no gap. ``caps`` bench in ``make report`` lists the capacitance a side by budget line
        at tt.
    * - R4
@@ -95,7 +97,7 @@ nothing simulated at the time.
      - Amplitude budgeted as (2/pi)·I·R. The built tank's parallel resistance is about
        340 Ohm differential at 3.3 GHz rather than 253 Ohm, so the core swings about 1.1 V
        peak differential at tt (``pn`` and ``top`` benches).
-     - ``pn`` bench at every corner: Leeson estimate -118.8 dBc/Hz worst (ss_hot), -119.3 at tt.
+     - ``pn`` bench at every corner: Leeson estimate -118.5 dBc/Hz worst (ss_hot), -119.3 at tt.
    * - R10
      - Headroom: with the cross-coupled drains at 0.65 V and TAIL rising with the higher gate,
        M1 leaves saturation at 0.1 V of swing.
@@ -109,7 +111,7 @@ nothing simulated at the time.
      - minor
      - M3/M4 have their drains outside, 14.5 um2 of source each. VBS at 100 C is 0.197 V at
        ss_hot and reverse at ff_hot.
-     - ``bias`` bench at 100 C at every corner: 0.0011 uA worst. The planted fault that halves
+     - ``bias`` bench at 100 C at every corner: 0.0009 uA worst. The planted fault that halves
        the follower divider's top leg is not caught (0.047 uA against 1 uA) and is listed.
    * - N1
      - Band search picks the band nearest the target at 0.75 V, but a nonlinear varactor may

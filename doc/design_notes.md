@@ -121,7 +121,7 @@ is read over 10 ns, so a wrong ratio is printed and fails its row.
 ## Planted faults
 
 **The divider fault of the plan is not caught.** Halving the top leg of the follower's gate
-divider raises PW by about 0.3 V. At ss_hot and 100 C the well current rises from 0.0011 uA to
+divider raises PW by about 0.3 V. At ss_hot and 100 C the well current rises from 0.0009 uA to
 0.047 uA, still under the 1 uA of ``well_current``, because the kit's source junctions leak
 about a thousand times less than the plan's estimate. The fault stays in the configuration as
 a listed miss until a guard that this slip can fail is chosen. No limit was changed and the

@@ -1,6 +1,7 @@
 """Measurements on ngspice wrdata output for the NESVO testbenches."""
 
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,27 @@ def _series(x, y, x_name="t", y_name="y", allow_complex=False):
     if np.any(np.diff(x) <= 0.0):
         raise MeasurementError(f"{x_name} is not strictly increasing")
     return x, y
+
+
+# run context
+
+def run_folder():
+    """The run folder that signoff names in SIGNOFF_DIR; a post script never guesses it."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    path = Path(folder)
+    if not path.is_dir():
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return path
+
+
+def run_temperature():
+    """Junction temperature of the run in C, from SIGNOFF_TEMP."""
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None or not value.strip():
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    return _finite("SIGNOFF_TEMP", value)
 
 
 # wrdata files

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the bias bench: mean forward well current of the Colpitts pair, and PW overshoot on a supply step."""
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import nesvo_measure as measure
 WINDOW = 3e-9
 STEP = 10e-9
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 well = measure.read_wrdata(run / "bias_well.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "well"])
 t = well["time"]
 running = measure.oscillation(t, well["v(xdut.outp)"] - well["v(xdut.outn)"], window=WINDOW)

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the buffer bench: peak differential swing at the divider input, worst of the two band ends."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nesvo_measure as measure
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 swings = []
 for case in ("high", "low"):
     data = measure.read_wrdata(run / f"buffer_{case}.dat", ["time", "v(ckp)", "v(ckn)"])

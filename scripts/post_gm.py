@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the gm bench: start-up ratio in the lowest band, and the net conductance at the coupling-inductor mode."""
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ def load(run, name):
     return data["frequency"], data["y"]
 
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 ratios = []
 modes = []
 for tuning in TUNING:

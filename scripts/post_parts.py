@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the parts bench: start-up ratio of the whole core and of each path alone."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nesvo_measure as measure
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 for part in ("whole", "cross", "colpitts", "shorted_lc"):
     on = measure.read_wrdata(run / f"parts_{part}_1.dat", ["frequency", "y"])
     off = measure.read_wrdata(run / f"parts_{part}_0.dat", ["frequency", "y"])

@@ -7,7 +7,6 @@ the reference tank noise overstates F a little, because the varactor and switch 
 also belong to the tank. The loaded Q and the loss resistance come from AC with the tail
 off, and the amplitude from a transient of the running core.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -19,8 +18,8 @@ import nesvo_measure as measure
 CARRIER = 3.2e9
 OFFSET = 1e6
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
-temp_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
+run = measure.run_folder()
+temp_c = measure.run_temperature()
 
 off = measure.read_wrdata(run / "pn_ac_0.dat", ["frequency", "y"])
 on = measure.read_wrdata(run / "pn_ac_1.dat", ["frequency", "y"])

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the power bench: IP supply power while oscillating, the bias input included."""
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import nesvo_measure as measure
 
 WINDOW = 3e-9
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 data = measure.read_wrdata(run / "power.dat", ["time", "v(xdut.outp)", "v(xdut.outn)",
                                                "v(vdd)", "supply"])
 t = data["time"]

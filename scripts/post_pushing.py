@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the pushing bench: frequency change with supply, mid-band at 0.75 V tuning."""
-import os
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nesvo_measure as measure
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 points = []
 for level in ("1.7", "1.9"):
     data = measure.read_wrdata(run / f"pushing_{level}.dat",

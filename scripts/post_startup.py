@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the startup bench: enable to 90% amplitude, and the bias at the kick against its final value."""
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import nesvo_measure as measure
 KICK = 2e-9
 FINAL = 3e-9
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 names = ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)", "v(xdut.pw)", "tail"]
 data = measure.read_wrdata(run / "startup.dat", names)
 t = data["time"]

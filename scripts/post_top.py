@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Figures of the top bench: VCO frequency and amplitude, divided clock, division ratio."""
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nesvo_measure as measure
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 data = measure.read_wrdata(run / "top.dat", ["time", "v(xdut.outp)", "v(xdut.outn)",
                                              "v(ckp)", "v(ckn)", "v(qp)", "v(qn)"])
 t = data["time"]

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Figures of the tune bench: frequency at both tuning ends of every band, range and widest gap."""
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import nesvo_measure as measure
 BANDS = range(8)
 TUNING = ("0.3", "1.2")
 
-run = Path(os.environ.get("SIGNOFF_DIR", "."))
+run = measure.run_folder()
 ends = []
 for band in BANDS:
     freqs = []

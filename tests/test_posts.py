@@ -366,3 +366,29 @@ def test_parts_ratios(tmp_path):
     assert figures["whole_ratio"] == pytest.approx(3.0, abs=1e-3)
     assert figures["cross_ratio"] == pytest.approx(2.75, abs=1e-3)
     assert figures["colpitts_ratio"] == pytest.approx(0.25, abs=1e-3)
+
+
+# run context
+
+def test_a_post_without_its_run_folder_fails(tmp_path):
+    write_top(tmp_path)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, str(SCRIPTS / "post_top.py")], capture_output=True,
+                            text=True, cwd=tmp_path, env=environment, timeout=60)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_pn_without_its_temperature_fails(tmp_path):
+    write_pn(tmp_path)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    environment.pop("SIGNOFF_TEMP", None)
+    result = subprocess.run([sys.executable, str(SCRIPTS / "post_pn.py")], capture_output=True,
+                            text=True, cwd=ROOT, env=environment, timeout=60)
+    assert result.returncode != 0 and "SIGNOFF_TEMP" in result.stderr
+
+
+def test_pn_reads_its_temperature(tmp_path):
+    write_pn(tmp_path)
+    _, cold, _ = run_post("post_pn.py", tmp_path, temp_c=0.0)
+    _, hot, _ = run_post("post_pn.py", tmp_path, temp_c=100.0)
+    assert hot["leeson_dbc"] - cold["leeson_dbc"] == pytest.approx(10 * math.log10(373.15 / 273.15), abs=0.02)

@@ -59,6 +59,9 @@ ff_hot the well is slightly reverse biased.
 
 ## Tail, buffer and divider
 
+The figures of this section and the next come from trial decks of each block on its own
+(schematic, bench stand-ins for its neighbours), except where the ``startup`` bench is named.
+
 **Cascode-bias charge sharing.** Switching the cascode gates onto their hold capacitor dropped
 it by about 116 mV, and the 25 uA branch needed tens of ns to restore it, so the tail current
 was 7.8 % low 2 ns after EN. A MIM from the buffered EN edge now returns that charge.

@@ -2,9 +2,11 @@
 
 .subckt nesvo_pairs outp outn sp sn xp xn vg vgx pw tail vdd vss
 
-* Colpitts pair, isolated p-well PW, drains outside so each source stays near 15 um2
-xm3 outp vg sp pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=41.2 ps=34.9
-xm4 outn vg sn pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=17.4 as=14.5 pd=41.2 ps=34.9
+* Colpitts pair, isolated p-well PW
+* Four two-finger units each (drain, gate, source, gate, drain), so the pair centroids as
+* ABBA BAAB and each source junction stays near 15 um2.
+xm3 outp vg sp pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=29 as=14.5 pd=104.6 ps=52.3
+xm4 outn vg sn pw sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=8 ad=29 as=14.5 pd=104.6 ps=52.3
 
 * Colpitts feedback, drain to source
 xc1p outp sp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -32,11 +34,5 @@ cwgn gn vss 10f
 cwtail tail vss 20f
 cwvg vg vss 20f
 cwvgx vgx vss 10f
-
-* p-well to deep n-well junctions, about 600 um2 (PW) and 900 um2 (TAIL)
-* The kit's pw2dn diode carries about 1e-12 Ohm of series resistance at these areas and
-* corrupts the solution, so we carry its reverse-bias capacitance as an estimate instead.
-cjpw pw vdd 190f
-cjtw tail vdd 250f
 
 .ends nesvo_pairs

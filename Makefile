@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim report test unit signoff pending clean
+.PHONY: all deps tools sim report layout layout-picture test unit signoff pending clean
 
 all: sim
 
@@ -30,6 +30,14 @@ report: deps tools
 	@signoff sim signoff/nesvo.toml caps --corner tt
 	@for corner in tt ss_cold ss_hot; do signoff sim signoff/nesvo.toml parts --corner $$corner; done
 
+# drawn core, and its picture for the docs
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/nesvo_core.py --out build/layout/nesvo_core.gds
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -48,7 +56,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
-test: unit signoff
+test: unit layout signoff
 
 clean:
 	rm -rf build

@@ -18,7 +18,7 @@ reset
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "total_band0_0p3_pf = $&side"
 destroy all
 
@@ -29,7 +29,7 @@ reset
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "total_band0_1p2_pf = $&side"
 destroy all
 
@@ -40,7 +40,7 @@ reset
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "total_band7_0p3_pf = $&side"
 destroy all
 
@@ -51,7 +51,7 @@ reset
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "total_band7_1p2_pf = $&side"
 destroy all
 
@@ -66,7 +66,7 @@ alter c.xdut.xcore.xpairs.xccn.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_cross_coupled_gates_pf = $&side"
 destroy all
 
@@ -77,7 +77,7 @@ alter c.xdut.xcore.xpairs.xc1n.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_colpitts_c1_pf = $&side"
 destroy all
 
@@ -88,7 +88,7 @@ alter c.xdut.xbuf.xccn.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_buffer_input_pf = $&side"
 destroy all
 
@@ -99,8 +99,19 @@ alter c.xdut.xlt2.c2 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_inductor_shunt_pf = $&side"
+destroy all
+
+* without wire load
+reset
+alter c.xdut.cwoutp = 1e-18
+alter c.xdut.cwoutn = 1e-18
+ac lin 2001 1.5e9 5.5e9
+let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
+meas ac fres when b=0 rise=1
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
+echo "without_wire_load_pf = $&side"
 destroy all
 
 * without fixed mim
@@ -109,7 +120,7 @@ alter c.xdut.xcore.xtank.xcfix.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_fixed_mim_pf = $&side"
 destroy all
 
@@ -120,7 +131,7 @@ alter c.xdut.xcore.xtank.xcvn.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_varactor_min_pf = $&side"
 destroy all
 
@@ -143,7 +154,7 @@ alter c.xdut.xcore.xtank.xu2d.xcn.c1 = 1e-18
 ac lin 2001 1.5e9 5.5e9
 let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
 meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1e-9)
+let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_bank_off_pf = $&side"
 destroy all
 .endc

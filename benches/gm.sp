@@ -15,7 +15,14 @@ itestx xdut.xn xdut.xp dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.outp xdut.outn xdut.xp xdut.xn
+save xdut.outp xdut.outn xdut.xp xdut.xn xdut.xlt1.m l.xdut.xlt1.l1#branch
+
+* tank coil resistance at this run's temperature and corner, from its DC drop
+op
+let coil = (v(xdut.xlt1.m) - v(xdut.outp)) / i(l.xdut.xlt1.l1)
+echo "coil_ohm = $&coil"
+destroy all
+
 foreach tuning 0.3 1.2
   foreach enable 1 0
     alterparam vtune_v=$tuning

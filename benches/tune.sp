@@ -1,4 +1,4 @@
-* NESVO tune: every band at both tuning ends, started near its final amplitude
+* NESVO tune: every band at six tuning voltages, started near its final amplitude
 .include $ROOT/spice/nesvo.spice
 .include $ROOT/benches/fixture.sp
 
@@ -18,11 +18,11 @@ set wr_singlescale
 set wr_vecnames
 save xdut.outp xdut.outn
 foreach code 0 1 2 3 4 5 6 7
-  foreach tuning 0.3 1.2
+  foreach tuning 0.3 0.4 0.5 0.75 1.0 1.2
     alterparam band=$code
     alterparam vtune_v=$tuning
     reset
-    tran 2p 12n 0 2p
+    tran 2p 8n 0 2p
     wrdata tune_{$code}_{$tuning}.dat v(xdut.outp) v(xdut.outn)
     destroy all
   end

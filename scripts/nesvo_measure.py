@@ -586,3 +586,262 @@ def worst(values, kind):
     checked = [(label, _finite(f"value for {label}", value)) for label, value in pairs]
     pick = min if kind == "min" else max
     return pick(checked, key=lambda pair: pair[1])
+
+
+# tuning curves
+
+def _tuning_curve(curve, name):
+    try:
+        points = sorted((_finite(f"{name} voltage", volts), _positive(f"{name} frequency", freq))
+                        for volts, freq in curve)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} must be a list of (volts, hz) pairs") from None
+    if len(points) < 2:
+        raise MeasurementError(f"{name} has {len(points)} points, need at least 2")
+    volts = [point[0] for point in points]
+    if len(set(volts)) != len(volts):
+        raise MeasurementError(f"{name} repeats a tuning voltage")
+    return points
+
+
+def sign_changes(curve):
+    """How often the tuning gain changes sign along one band's curve; a flat step counts as a change."""
+    points = _tuning_curve(curve, "curve")
+    slopes = [(f2 - f1) / (v2 - v1) for (v1, f1), (v2, f2) in zip(points, points[1:])]
+    return sum(1 for first, second in zip(slopes, slopes[1:]) if first * second <= 0.0)
+
+
+def tuning_split(curves, centre=0.75):
+    """Worst reach of a tuning end from the centre voltage over half the step to the neighbour.
+
+    curves maps each band to its (volts, hz) points. On each side of the centre, the reach is
+    how far the end of the curve moves from the band's centre frequency, and the step is the
+    distance to the nearest band's centre frequency in the direction that side moves. A band
+    with no neighbour in that direction uses its step to the other side.
+    """
+    centre = _finite("centre", centre)
+    if len(curves) < 2:
+        raise MeasurementError(f"{len(curves)} bands given, need at least 2")
+    points = {band: _tuning_curve(curve, f"band {band}") for band, curve in curves.items()}
+    middle = {}
+    for band, curve in points.items():
+        found = [freq for volts, freq in curve if volts == centre]
+        if not found:
+            raise MeasurementError(f"band {band} has no point at {centre} V")
+        middle[band] = found[0]
+
+    worst_case = None
+    for band, curve in points.items():
+        above = [freq - middle[band] for other, freq in middle.items()
+                 if other != band and freq > middle[band]]
+        below = [middle[band] - freq for other, freq in middle.items()
+                 if other != band and freq < middle[band]]
+        if len(above) + len(below) != len(middle) - 1:
+            raise MeasurementError(f"band {band} shares its centre frequency with another band")
+        step_up = min(above) if above else min(below)
+        step_down = min(below) if below else min(above)
+        for side, end in (("low", curve[0]), ("high", curve[-1])):
+            if (end[0] < centre) != (side == "low") or end[0] == centre:
+                raise MeasurementError(f"band {band} has no point on the {side} side of {centre} V")
+            move = end[1] - middle[band]
+            step = step_up if move > 0.0 else step_down
+            ratio = abs(move) / (0.5 * step)
+            if worst_case is None or ratio < worst_case["ratio"]:
+                worst_case = {"ratio": ratio, "band": band, "side": side}
+    return worst_case
+
+
+# device voltages
+
+def _netlist_lines(text, path):
+    # join continuation lines and drop comments
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("$", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError(f"{path}:{number}: continuation without a line")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def read_subcircuits(paths):
+    """Subcircuits of SPICE files: name -> (ports, [(instance, nets, cell)])."""
+    cells = {}
+    for path in paths:
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise MeasurementError(f"cannot read {path}: {error}") from None
+        current = None
+        for number, line in _netlist_lines(text, path):
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                if current is not None:
+                    raise MeasurementError(f"{path}:{number}: .subckt inside {current}")
+                if len(words) < 2:
+                    raise MeasurementError(f"{path}:{number}: .subckt without a name")
+                current = words[1]
+                ports = [word for word in words[2:] if "=" not in word]
+                cells[current] = (ports, [])
+            elif words[0] == ".ends":
+                if current is None:
+                    raise MeasurementError(f"{path}:{number}: .ends without .subckt")
+                current = None
+            elif words[0].startswith("x") and current is not None:
+                nodes = [word for word in words[1:] if "=" not in word]
+                if len(nodes) < 2:
+                    raise MeasurementError(f"{path}:{number}: instance {words[0]} has no cell")
+                cells[current][1].append((words[0], nodes[:-1], nodes[-1]))
+        if current is not None:
+            raise MeasurementError(f"{path}: .subckt {current} has no .ends")
+    return cells
+
+
+def mos_terminals(cells, cell, path, ports):
+    """Every MOS under one instance, as {device path: (drain, gate, source, body) node names}.
+
+    ports maps the cell's ports to the node names that they take in the simulator; a net
+    that is not a port becomes path.net, as ngspice names it.
+    """
+    if cell not in cells:
+        raise MeasurementError(f"no subcircuit {cell}")
+    names, instances = cells[cell]
+    if sorted(ports) != sorted(names):
+        raise MeasurementError(f"{cell} has ports {names}, got {sorted(ports)}")
+
+    def node(net):
+        return ports[net] if net in ports else f"{path}.{net}"
+
+    devices = {}
+    for instance, nets, child in instances:
+        where = f"{path}.{instance}"
+        if child.startswith("sky130_fd_pr__") and ("fet_" in child):
+            if len(nets) != 4:
+                raise MeasurementError(f"{where} has {len(nets)} terminals, a MOS has 4")
+            devices[where] = tuple(node(net) for net in nets)
+        elif child in cells:
+            child_ports = cells[child][0]
+            if len(child_ports) != len(nets):
+                raise MeasurementError(f"{where} connects {len(nets)} nets to {child}'s "
+                                       f"{len(child_ports)} ports")
+            devices.update(mos_terminals(cells, child, where,
+                                         {port: node(net) for port, net in zip(child_ports, nets)}))
+        elif not child.startswith("sky130_fd_pr__"):
+            raise MeasurementError(f"{where} is an instance of {child}, which no file defines")
+    return devices
+
+
+def device_stress(t, voltages, devices):
+    """Largest voltage across any two terminals of any device, and the device that sets it.
+
+    voltages maps node names to waveforms on the time grid t; the node 0 is ground.
+    """
+    t = np.asarray(t, dtype=float)
+    if not devices:
+        raise MeasurementError("no devices given")
+    worst_case = None
+    for device, nodes in sorted(devices.items()):
+        waves = []
+        for name in nodes:
+            if name == "0":
+                waves.append(np.zeros(t.size))
+                continue
+            if name not in voltages:
+                raise MeasurementError(f"node {name} of {device} is not in the record")
+            _, wave = _series(t, voltages[name], "t", f"v({name})")
+            waves.append(wave)
+        across = np.ptp(np.vstack(waves), axis=0)
+        index = int(np.argmax(across))
+        if worst_case is None or across[index] > worst_case["volts"]:
+            worst_case = {"volts": float(across[index]), "device": device,
+                          "time": float(t[index])}
+    return worst_case
+
+
+# running averages
+
+def _cycle_edges(t, vdiff, window, min_cycles):
+    keep_t, keep_v = _last_window(t, vdiff, window, "window")
+    amplitude = _swing(keep_t, keep_v)
+    if amplitude <= 0.0:
+        raise MeasurementVoid("no swing in the window")
+    hysteresis = 0.2 * amplitude
+    edges = _rising_crossings(keep_t, keep_v - _centre(keep_t, keep_v, hysteresis), hysteresis)
+    if edges.size - 1 < min_cycles:
+        raise MeasurementVoid(f"only {max(edges.size - 1, 0)} full cycles in the last "
+                              f"{window:.4g} s, need {min_cycles}")
+    return edges
+
+
+def cycle_means(t, vdiff, signal, window, min_cycles=4):
+    """Mean of a signal over each full cycle of the differential in the last window."""
+    t, vdiff = _series(t, vdiff, "t", "vdiff")
+    _, signal = _series(t, signal, "t", "signal")
+    edges = _cycle_edges(t, vdiff, window, min_cycles)
+    return np.array([mean_over(t, signal, start, stop)
+                     for start, stop in zip(edges[:-1], edges[1:])])
+
+
+def whole_cycles(t, vdiff, window, min_cycles=4):
+    """First and last rising edges of the differential in the last window."""
+    t, vdiff = _series(t, vdiff, "t", "vdiff")
+    edges = _cycle_edges(t, vdiff, window, min_cycles)
+    return float(edges[0]), float(edges[-1])
+
+
+def net_current(t, current, voltage, capacitance, t_from, t_to):
+    """Mean current into a node less what charged its linear capacitance over the window.
+
+    A node that still drifts by a millivolt carries microamps into a few picofarads, so the
+    charge C * (v(t_to) - v(t_from)) is taken out rather than left to the average.
+    """
+    t, current = _series(t, current, "t", "current")
+    _, voltage = _series(t, voltage, "t", "voltage")
+    capacitance = _finite("capacitance", capacitance)
+    if capacitance < 0.0:
+        raise MeasurementError(f"capacitance must not be negative, got {capacitance}")
+    mean = mean_over(t, current, t_from, t_to)
+    charge = capacitance * (np.interp(t_to, t, voltage) - np.interp(t_from, t, voltage))
+    return float(mean - charge / (t_to - t_from))
+
+
+# kicked start
+
+def quiet_before(t, vdiff, t_from, t_kick, limit=10e-6):
+    """Largest differential between t_from and the kick; the start is void above the limit."""
+    t, vdiff = _series(t, vdiff, "t", "vdiff")
+    t_from = _finite("t_from", t_from)
+    t_kick = _finite("t_kick", t_kick)
+    limit = _positive("limit", limit)
+    if not t[0] <= t_from < t_kick <= t[-1]:
+        raise MeasurementError(f"window [{t_from:.4g}, {t_kick:.4g}] s is outside the record "
+                               f"or empty")
+    inside = (t >= t_from) & (t <= t_kick)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("fewer than two points before the kick")
+    largest = float(np.max(np.abs(vdiff[inside])))
+    if largest > limit:
+        raise MeasurementVoid(f"seeded start: {1e6 * largest:.3g} uV across the tank before "
+                              f"the kick (limit {1e6 * limit:.3g} uV)")
+    return largest
+
+
+def worse_start(times, max_spread=0.5e-9):
+    """Later of the start-up times of the two kick polarities; void when they disagree."""
+    pairs = list(times)
+    if len(pairs) != 2:
+        raise MeasurementError(f"need the times of two kick polarities, got {len(pairs)}")
+    max_spread = _positive("max_spread", max_spread)
+    label, later = worse(pairs, "max")
+    _, earlier = worse(pairs, "min")
+    if later - earlier > max_spread:
+        raise MeasurementVoid(f"kick polarities disagree by {1e9 * (later - earlier):.3g} ns "
+                              f"(limit {1e9 * max_spread:.3g} ns), so the start was seeded "
+                              "before the kick")
+    return label, later

@@ -1,17 +1,22 @@
 * NESVO top level: drawn core, inductors, body bias and CML buffer
 
 .subckt nesvo vdd vss vtune b2 b1 b0 ibias en ckp ckn
-xcore outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vdd vss nesvo_core
+xcore outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vmid vlo vdd vss nesvo_core
 
-* tank inductors, 1 nH each side
-xlt1 vdd outp vss nesvo_ind lval=1n
-xlt2 vdd outn vss nesvo_ind lval=1n
+* tank inductors, 1.18 nH each side for start-up margin at the same Q
+xlt1 vdd outp vss nesvo_ind lval=1.18n
+xlt2 vdd outn vss nesvo_ind lval=1.18n
+
+* tank wire loads, estimated from the floor plan; they leave once the core is extracted
+cwoutp outp vss 60f
+cwoutn outn vss 60f
 
 * coupling inductors between the pairs
 xlc1 sp xp vss nesvo_ind lval=0.4n
 xlc2 sn xn vss nesvo_ind lval=0.4n
 
-xbias vg vgx pw vdd vss nesvo_bias
+xbias vg vgx pw vbn vdd vss nesvo_bias
+xtankbias vmid vlo vdd vss nesvo_tankbias
 xbuf outp outn ckp ckn vbn vcb vdd vss nesvo_buffer
 
 * p-well to deep n-well junctions of the core, estimated: about 600 um2 (PW) and 900 um2 (TAIL)

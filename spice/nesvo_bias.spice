@@ -1,6 +1,6 @@
 * NESVO gate and body bias
 
-.subckt nesvo_bias vg vgx pw vdd vss
+.subckt nesvo_bias vg vgx pw vbn vdd vss
 
 * Colpitts gate bias, VG at 0.96 VDD
 xrvg1 vdd vg vss sky130_fd_pr__res_high_po w=1.41 l=30 $ 7.2k, wide for ratio accuracy
@@ -8,24 +8,35 @@ xrvg2 vg vss vss sky130_fd_pr__res_high_po w=1.41 l=720 $ 24 times the top leg, 
 xcvg1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF each, ten times the 0.3 pF of gates
 xcvg2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* cross-coupled gate bias, VGX at 0.72 VDD
-xrvx1 vdd vgx vss sky130_fd_pr__res_high_po w=0.69 l=55 $ 26k, 19 uA at 1.8 V
-xrvx2 vgx vss vss sky130_fd_pr__res_high_po w=0.69 l=141.5 $ VGX at 0.72 VDD, so the tail keeps 0.25 V at ss_cold
+* cross-coupled gate bias, VGX at 0.75 VDD
+xrvx1 vdd vgx vss sky130_fd_pr__res_high_po w=0.69 l=47 $ 22k, 19 uA at 1.8 V
+xrvx2 vgx vss vss sky130_fd_pr__res_high_po w=0.69 l=141.5 $ three times the top leg
 xcvx vgx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF behind the pairs' gate resistors
 
-* follower gate, 0.345 VDD
-xrfg1 vdd fg vss sky130_fd_pr__res_high_po w=0.35 l=120 $ narrow to hold the leg near 10 uA
-xrfg2 fg vss vss sky130_fd_pr__res_high_po w=0.35 l=63 $ sets PW, trimmed for VBS 0.2 V at ss_hot
-xcfg1 fg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 11 pF in all, keeps the kick through Cgs of xmpw under 4 percent
-xcfg2 fg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfg3 fg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfg4 fg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcfg5 fg vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ a third to VDD, as in the divider, so fg follows a supply step without a slow tail
-xcfg6 fg vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* M3 replica
+* A narrow finger at M3's current density, gate at VG, drain at VDD and its own p-well on the
+* follower output, so its source sits where SP sits with the tail on, whether EN is high or low.
+xmrep vdd vg rs pwf sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 80 uA, M3 over 27
+xmrsink rs vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=15.58 ps=31.16 $ 88 uA: the replica and the divider's bottom leg
+
+* follower reference divider, VDD to the replica source
+* The top leg carries VDD-VG+VGS3 less the shift, so the shift falls as VGS3 does with
+* temperature, which keeps the hot well current down.
+xrfg1 vdd ref vss sky130_fd_pr__res_high_po w=1.41 l=46 $ top leg, 10.7k
+xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=62 $ bottom leg, 14.5k, 0.57 of the divider
+* xmlvl copies the follower at its current density, so fg sits one follower VSG under ref.
+xmlvl ref fg fg ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xmfsink fg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12.5 uA
+xcfg fg vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * body-bias follower
-xrpw vdd pw vss sky130_fd_pr__res_high_po w=0.35 l=20 $ 21k, 18 uA into PW at ss_cold and 34 uA at tt
-xmpw vss fg pw pw sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ deep subthreshold for a VSG that falls 2.5 mV/K, n-well tied to PW
+xrpw vdd pwf vss sky130_fd_pr__res_high_po w=0.69 l=38 $ 18k, about 25 uA
+xmpw vss fg pwf pwf sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ n-well tied to its source
+xcpwf pwf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* well strap
+* The core's p-well is fed through this one resistor, so the well current can be read from it.
+xrstrap pwf pw vss sky130_fd_pr__res_high_po w=5.73 l=1 $ about 190 Ohm
 xcpw pw vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ outweighs the well cap to VDD on a supply step
 
 * wire loads, estimated

@@ -1,7 +1,7 @@
 * NESVO drawn core: hybrid pairs, tank and tail
 
-.subckt nesvo_core outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vdd vss
+.subckt nesvo_core outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vmid vlo vdd vss
 xpairs outp outn sp sn xp xn vg vgx pw tail vdd vss nesvo_pairs
-xtank outp outn vtune b2 b1 b0 vdd vss nesvo_tank
+xtank outp outn vtune b2 b1 b0 vmid vlo vdd vss nesvo_tank
 xtail tail ibias en vbn vcb vdd vss nesvo_tail
 .ends nesvo_core

@@ -1,51 +1,78 @@
 * NESVO tank: inversion-mode varactors and the 3-bit MIM bank
 
-.subckt nesvo_tank outp outn vtune b2 b1 b0 vdd vss
+.subckt nesvo_tank outp outn vtune b2 b1 b0 vmid vlo vdd vss
 
-* varactors, n-well and diffusions at VTUNE, gate held at VSS
-xcvp outp gvp sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xcvn outn gvn sky130_fd_pr__cap_mim_m3_1 w=36 l=36
-xvp vtune gvp vtune vtune sky130_fd_pr__pfet_01v8 w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
-xvn vtune gvn vtune vtune sky130_fd_pr__pfet_01v8 w=280 l=0.35 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
-xrvp gvp vss vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrvn gvn vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* varactors
+* Diffusions at VTUNE, n-well at VMID, gate held at VLO through its resistor. The well sits
+* above the gate's peak, so the device never accumulates. We use the shortest channel because
+* its lower threshold puts the middle of the change near 0.75 V with the gate this low, which
+* a longer one would need a gate bias below VSS for.
+xcvp outp gvp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcvn outn gvn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xvp vtune gvp vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
+xvn vtune gvn vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
+xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* fixed tank capacitance, across the tank
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* fixed tank capacitance, across the tank; the knob for centring the range
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+
+* bit drivers, one per bit
+xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver
+xd1 b1 on1 bias1 vmid vlo vdd vss nesvo_bank_driver
+xd2 b2 on2 bias2 vmid vlo vdd vss nesvo_bank_driver
 
 * band bank, B0 one unit, B1 two, B2 four
-xu0 outp outn b0 vdd vss nesvo_bank_unit
-xu1a outp outn b1 vdd vss nesvo_bank_unit
-xu1b outp outn b1 vdd vss nesvo_bank_unit
-xu2a outp outn b2 vdd vss nesvo_bank_unit
-xu2b outp outn b2 vdd vss nesvo_bank_unit
-xu2c outp outn b2 vdd vss nesvo_bank_unit
-xu2d outp outn b2 vdd vss nesvo_bank_unit
+xu0 outp outn on0 bias0 vss nesvo_bank_unit
+xu1a outp outn on1 bias1 vss nesvo_bank_unit
+xu1b outp outn on1 bias1 vss nesvo_bank_unit
+xu2a outp outn on2 bias2 vss nesvo_bank_unit
+xu2b outp outn on2 bias2 vss nesvo_bank_unit
+xu2c outp outn on2 bias2 vss nesvo_bank_unit
+xu2d outp outn on2 bias2 vss nesvo_bank_unit
 
 * wire loads, estimated
 cwvp gvp vss 5f
 cwvn gvn vss 5f
+cwon2 on2 vss 10f
+cwbias2 bias2 vss 10f
 
 .ends nesvo_tank
 
-* one bank unit: a MIM each side and a floating switch between them
-.subckt nesvo_bank_unit outp outn bit vdd vss
+* switch gate and switch node bias for one bit
+* The node bias is VLO when the bit is on, so the switch channel sits 0.1 V above VSS, and
+* VMID when it is off, so the off nodes swing inside the rails with their junctions reversed.
+.subckt nesvo_bank_driver bit on bias vmid vlo vdd vss
 
-* bit buffer; the switch nodes sit at VDD when off so the junctions stay reversed
+* gate buffer
 xinv1p bitb bit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1n bitb bit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xinv2p on bitb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv2n on bitb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinv2p on bitb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv2n on bitb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xcp outp np sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
-xcn outn nn sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* The tank's even harmonic reaches the switch gates through their overlap, and at 1.95 V its
+* ripple would take a gate past 2.0 V against VSS. The MIMs hold the gate and node bias still.
+xcon on vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* switch, Q near 40 at 3.2 GHz and 1.5 V
-xsw np on nn vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=5.8 as=5.8 pd=23.2 ps=23.2
+* node bias, an inverter between VMID and VLO; its load is leakage only
+xbiasp bias on vmid vmid sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasn bias on vlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends nesvo_bank_driver
+
+* one bank unit: a MIM each side and a floating switch between them
+.subckt nesvo_bank_unit outp outn on bias vss
+
+xcp outp np sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcn outn nn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+
+* switch, wide for the lowest band's start-up at ss_hot, where all seven are on
+xsw np on nn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * switch node bias
-xrbp np bitb vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrbn nn bitb vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbp np bias vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrbn nn bias vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * wire loads, estimated
 cwnp np vss 3f

@@ -91,10 +91,16 @@ def test_top_fails_without_its_file(tmp_path):
 
 # tune
 
-def write_tune(folder, ends, dead=None):
-    t = time_grid(12e-9, seed=3)
+TUNING = ("0.3", "0.4", "0.5", "0.75", "1.0", "1.2")
+
+
+def write_tune(folder, ends, dead=None, curve=None):
+    # a straight tuning line between the ends, unless curve gives each point's share of the span
+    t = time_grid(8e-9, seed=3)
+    shares = curve or [(float(tuning) - 0.3) / 0.9 for tuning in TUNING]
     for band, (f_low_tuning, f_high_tuning) in enumerate(ends):
-        for tuning, freq in (("0.3", f_low_tuning), ("1.2", f_high_tuning)):
+        for tuning, share in zip(TUNING, shares):
+            freq = f_low_tuning + share * (f_high_tuning - f_low_tuning)
             amplitude = 0.8 * np.ones_like(t)
             if dead == (band, tuning):
                 amplitude = 0.8 * np.exp(-t / 2e-9)
@@ -130,6 +136,39 @@ def test_tune_voids_a_band_that_does_not_oscillate(tmp_path):
     code, figures, error = run_post("post_tune.py", tmp_path)
     assert code != 0 and "gap_mhz" not in figures
     assert "MeasurementVoid" in error
+
+
+def test_tune_sign_and_split_of_straight_lines(tmp_path):
+    # 150 MHz of tuning against 100 MHz steps: each side reaches 75 MHz against a 50 MHz half step
+    write_tune(tmp_path, band_ends())
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code == 0
+    assert figures["sign_changes"] == 0
+    assert figures["split_ratio"] == pytest.approx(1.5, rel=2e-3)
+
+
+def test_tune_split_of_a_lopsided_curve(tmp_path):
+    # 80 % of the span below 0.75 V leaves 30 MHz above it against a 50 MHz half step
+    write_tune(tmp_path, band_ends(), curve=[0.0, 0.3, 0.6, 0.8, 0.9, 1.0])
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code == 0
+    assert figures["split_ratio"] == pytest.approx(0.6, rel=5e-3)
+    assert figures["sign_changes"] == 0
+
+
+def test_tune_counts_a_turn_over(tmp_path):
+    # frequency rises again from 0.3 to 0.4 V in every band: one change of sign each
+    write_tune(tmp_path, band_ends(), curve=[0.1, 0.0, 0.2, 0.5, 0.8, 1.0])
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code == 0
+    assert figures["sign_changes"] == 8
+
+
+def test_tune_fails_without_a_middle_point(tmp_path):
+    write_tune(tmp_path, band_ends())
+    (tmp_path / "tune_3_0.75.dat").unlink()
+    code, figures, _ = run_post("post_tune.py", tmp_path)
+    assert code != 0 and "split_ratio" not in figures
 
 
 def test_tune_fails_on_a_garbled_file(tmp_path):

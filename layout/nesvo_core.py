@@ -1,0 +1,665 @@
+"""NESVO core layout: the pairs in deep n-well, the tail mirror and the tank, drawn from shapes."""
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+# pairs: finger width, length; centroid patterns of two-finger units, A for M1 or M3, B for M2 or M4
+M34_W, M34_L, M34_PATTERN = 12.5, 0.15, "ABBABAAB"
+M12_W, M12_L, M12_PATTERNS = 10.0, 0.15, ("ABBAABBAAB", "BAABBAABBA")
+C1_SIDE = 10.0
+CC_SIDE = 38.0
+RG_W, RG_L = 0.35, 12.0
+
+# tail: finger widths and counts
+MIRROR_W, MIRROR_L, CASCODE_L = 4.0, 0.5, 0.15
+CORE_NF = 168                          # xmcore and xmcore_c, in three rows
+REF_NF = 2                             # xmref and xmcref, in the middle row
+RFILTER_W, RFILTER_L = 1.41, 8.0
+BIAS_W, BIAS_L = 4.0, 0.5
+CAS_W = 4.0                            # xmbias_c and xmpull, one row
+RBIAS_W, RBIAS_L = 0.35, 9.0
+CVCB_SIDE, CPBIAS_SIDE, CVBN_SIDE = 60.0, 11.0, 60.0
+CGATE_SIDE, CDRAIN_SIDE = 18.0, 7.0
+EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 12, 6, 24, 12
+SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
+
+# tank
+VAR_W, VAR_L, VAR_NF = 5.0, 0.15, 76
+CVAR_SIDE = 36.0
+RVAR_W, RVAR_L = 0.35, 20.0
+CFIX_SIDE = 13.0
+BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
+CBANK_SIDE = 8.0
+SW_W, SW_NF = 4.0, 6
+INVN_W, INVP_W, INV2N_W, INV2P_W, BIASP_W = 0.5, 1.0, 1.0, 2.0, 1.0
+RBANK_W, RBANK_L = 0.35, 20.0
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "rpm": (86, 20),
+}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, spacing and the enclosure that we keep on every side, by cut layer
+CUTS = {
+    "licon": (0.17, 0.19, 0.08), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.085),
+    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+GRID = 0.005
+
+PORTS = {
+    "pairs": "outp outn sp sn xp xn vg vgx pw tail vdd vss",
+    "tail": "tail ibias en vbn vcb vdd vss",
+    "tank": "outp outn vtune b2 b1 b0 vmid vlo vdd vss",
+    "core": "outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vmid vlo vdd vss",
+}
+PORTS = {block: set(names.split()) for block, names in PORTS.items()}
+
+# trunk order outwards from the blocks, the same on both sides so that the tank nets mirror
+ORDER = ["outp", "outn", "sp", "sn", "xp", "xn", "gp", "gn", "vdd", "vss", "tail", "vg", "vgx", "pw"]
+WIDTHS = {"outp": 1.5, "outn": 1.5, "vdd": 3.0, "vss": 3.0, "tail": 3.0, "sp": 2.0, "sn": 2.0, "xp": 2.0, "xn": 2.0}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+        self.label_index = {key: self.layout.layer(*number) for key, number in LABELS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        """An array of cuts centred in a box, inside the enclosure that the layer needs."""
+        size, space, margin = CUTS[layer]
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - 2 * margin - size) / pitch + 1e-6) + 1)
+        if x2 - x1 < size + 2 * margin - 1e-6 or y2 - y1 < size + 2 * margin - 1e-6:
+            raise ValueError(f"{layer} does not fit in {x2 - x1:.3f} x {y2 - y1:.3f}")
+        left = snap((x1 + x2) / 2 - ((columns - 1) * pitch + size) / 2)
+        bottom = snap((y1 + y2) / 2 - ((rows - 1) * pitch + size) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def via(self, lower, upper, x1, y1, x2, y2):
+        """Metal on every level from lower to upper over the box, with cuts between them."""
+        levels = STACK[STACK.index(lower):STACK.index(upper) + 1]
+        for level in levels:
+            self.box(level, x1, y1, x2, y2)
+        for below, above in zip(levels, levels[1:]):
+            self.cuts(VIA_OF[(below, above)], x1, y1, x2, y2)
+
+
+MOS_PITCH_EXTRA = 0.33        # contact 0.17 and 0.08 to the gate on each side
+STRIP_EDGE = 0.145            # island edge to the first contact centre
+BAR = 0.45                    # gate contact bar height
+
+
+def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6):
+    """Islands of fingers side by side from x0, diffusion from y0 to y0 + w, gates contacted above.
+
+    islands: (strips, gates) per island, nets of the nf + 1 source/drain strips and of the nf gates.
+    tracks and gate_tracks: net -> (y1, y2) of the met2 tracks across the row and above it.
+    Returns the x extent of the diffusion and the top of the gate contacts.
+    """
+    pitch = l + MOS_PITCH_EXTRA
+    implant = "nsdm" if kind == "n" else "psdm"
+    bar_bottom = y0 + w + 0.28
+    x = x0
+    for strips, gates in islands:
+        nf = len(gates)
+        right = x + 2 * STRIP_EDGE + nf * pitch
+        d.box("diff", x, y0, right, y0 + w)
+
+        # source and drain strips
+        count = int((w - 0.16 - 0.17) / 0.36) + 1
+        first = y0 + (w - (count - 1) * 0.36 - 0.17) / 2
+        for index, net in enumerate(strips):
+            centre = x + STRIP_EDGE + index * pitch
+            for row in range(count):
+                y = first + row * 0.36
+                d.box("licon", centre - 0.085, y, centre + 0.085, y + 0.17)
+                d.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
+            d.box("li", centre - 0.085, first - 0.08, centre + 0.085, first + (count - 1) * 0.36 + 0.25)
+            y1, y2 = tracks[net]
+            d.box("met1", centre - 0.13, min(first - 0.06, y1), centre + 0.13, first + (count - 1) * 0.36 + 0.23)
+            vias = int((y2 - y1 - 0.17 - 0.15) / 0.32) + 1
+            bottom = (y1 + y2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
+            for row in range(vias):
+                y = bottom + row * 0.32
+                d.box("via1", centre - 0.075, y, centre + 0.075, y + 0.15)
+
+        # gates, one contact bar for each run of gates on one net
+        for index in range(nf):
+            left = x + STRIP_EDGE + 0.165 + index * pitch
+            d.box("poly", left, y0 - 0.13, left + l, bar_bottom + 0.01)
+        index = 0
+        while index < nf:
+            end = index
+            while end + 1 < nf and gates[end + 1] == gates[index]:
+                end += 1
+            left = x + STRIP_EDGE + 0.165 + index * pitch
+            right_gate = x + STRIP_EDGE + 0.165 + end * pitch + l
+            gate_contact(d, left, right_gate, bar_bottom, gate_tracks[gates[index]])
+            index = end + 1
+        x = right + gap
+    d.box(implant, x0 - 0.125, y0 - 0.125, x - gap + 0.125, y0 + w + 0.125)
+    return x0, x - gap, bar_bottom + BAR
+
+
+def gate_contact(d, x1, x2, y, track):
+    """Poly bar from x1 to x2 at y with its contacts, and a met1 riser to the gate track."""
+    if x2 - x1 < 0.33:
+        middle = (x1 + x2) / 2
+        x1, x2 = middle - 0.165, middle + 0.165
+    d.box("poly", x1, y, x2, y + BAR)
+    count = max(1, int((x2 - x1 - 0.16 - 0.17) / 0.36) + 1)
+    first = (x1 + x2) / 2 - ((count - 1) * 0.36 + 0.17) / 2
+    for column in range(count):
+        cx = first + column * 0.36
+        d.box("licon", cx, y + 0.14, cx + 0.17, y + 0.31)
+    d.box("npc", first - 0.1, y + 0.04, first + (count - 1) * 0.36 + 0.27, y + 0.41)
+    d.box("li", x1, y + 0.06, x2, y + 0.39)
+    count = max(1, int((x2 - x1 - 0.12 - 0.17) / 0.36) + 1)
+    first = (x1 + x2) / 2 - ((count - 1) * 0.36 + 0.17) / 2
+    for column in range(count):
+        cx = first + column * 0.36
+        d.box("mcon", cx, y + 0.14, cx + 0.17, y + 0.31)
+    y1, y2 = track
+    d.box("met1", x1, y, x2, max(y + BAR, y2))
+    vias = max(1, int((x2 - x1 - 0.17 - 0.15) / 0.32) + 1)
+    left = (x1 + x2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
+    for column in range(vias):
+        vx = left + column * 0.32
+        d.cuts("via1", vx - 0.1, y1, vx + 0.25, y2)
+
+
+def tap_ring(d, x1, y1, x2, y2, kind, width=0.41):
+    """A ring of substrate (p) or well (n) taps with contacts up to met1; its inner edge is the box."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x1 - width, y1 - width, x1, y2 + width), (x2, y1 - width, x2 + width, y2 + width),
+             (x1, y1 - width, x2, y1), (x1, y2, x2, y2 + width)]
+    for index, (a, b, c, e) in enumerate(sides):
+        for layer in ("tap", "li", "met1"):
+            d.box(layer, a, b, c, e)
+        d.box(implant, a - 0.125, b - 0.125, c + 0.125, e + 0.125)
+        if index < 2:
+            d.cuts("licon", a, b + 0.2, c, e - 0.2)
+            d.cuts("mcon", a, b + 0.2, c, e - 0.2)
+        else:
+            d.cuts("licon", a + 0.5, b, c - 0.5, e)
+            d.cuts("mcon", a + 0.5, b, c - 0.5, e)
+
+
+def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
+    """cap_mim_m3_1 with its capm at (x, y); the plates leave as met2 pins on the exit side."""
+    top_exit = top_exit or exit
+    d.box("capm", x, y, x + side, y + side)
+    d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    d.cuts("via3", x + 0.16, y + 0.16, x + side - 0.16, y + side - 0.16)
+    d.box("met4", x + 0.1, y + 0.1, x + side - 0.1, y + side - 0.1)
+
+    # bottom plate tab beside the plate, top plate tab above it
+    tab = (x - 2.7, x - 0.2) if exit == "L" else (x + side + 0.2, x + side + 2.7)
+    riser = (x + 0.1, x + 2.6) if top_exit == "L" else (x + side - 2.6, x + side - 0.1)
+    d.via("met2", "met3", tab[0], y - 0.2, tab[1], y + 2.3)
+    router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2, y + 2.3)
+    d.box("met4", riser[0], y + side - 0.1, riser[1], y + side + 4.0)
+    d.via("met2", "met4", riser[0], y + side + 1.6, riser[1], y + side + 4.0)
+    router.pin(top, top_exit, riser[0] if top_exit == "R" else riser[1], y + side + 1.6, y + side + 4.0)
+    return y + side + 4.0
+
+
+def resistor(d, router, x, y, w, l, bottom, top, exit):
+    """res_high_po standing from y, centred on x; its ends leave as met2 pins on the exit side."""
+    half = w / 2
+    body = (y + 2.08, y + 2.08 + l)
+    end = body[1] + 2.08
+    d.box("poly", x - half, y, x + half, end)
+    d.box("polyres", x - half, body[0], x + half, body[1])
+    rpm = max(half + 0.2, 0.635)
+    d.box("rpm", x - rpm, y - 0.2, x + rpm, end + 0.2)
+    d.box("psdm", x - half - 0.11, y - 0.11, x + half + 0.11, end + 0.11)
+    d.box("npc", x - half - 0.095, y - 0.095, x + half + 0.095, end + 0.095)
+    slots = max(1, int((w - 0.35) / 0.71 + 1e-6) + 1)
+    for net, (a, b) in ((bottom, (y + 0.08, y + 2.08)), (top, (body[1], end - 0.08))):
+        for slot in range(slots):
+            cx = x + (slot - (slots - 1) / 2) * 0.71
+            d.box("licon", cx - 0.095, a, cx + 0.095, b)
+        d.box("li", x - half, a - 0.08, x + half, b + 0.08)
+        d.cuts("mcon", x - half, a - 0.08, x + half, b + 0.08)
+        pad = max(half, 0.3)
+        d.box("met1", x - pad, a - 0.08, x + pad, b + 0.08)
+        d.via("met1", "met2", x - pad, a - 0.08, x + pad, b + 0.08)
+        router.pin(net, exit, x - pad if exit == "R" else x + pad, a - 0.08, b + 0.08)
+    return end
+
+
+def tap_strip(d, x1, y1, x2, y2, kind):
+    for layer in ("tap", "li", "met1"):
+        d.box(layer, x1, y1, x2, y2)
+    d.box("psdm" if kind == "p" else "nsdm", x1, y1 - 0.125, x2, y2 + 0.125)
+    d.cuts("licon", x1 + 0.5, y1, x2 - 0.5, y2)
+    d.cuts("mcon", x1 + 0.5, y1, x2 - 0.5, y2)
+
+
+def deep_nwell(d, x1, y1, x2, y2):
+    """Deep n-well with its n-well ring and the n+ tap ring on its edge."""
+    d.box("dnwell", x1, y1, x2, y2)
+    out, inner = 0.4, 1.03
+    for a, b, c, e in ((x1 - out, y1 - out, x1 + inner, y2 + out), (x2 - inner, y1 - out, x2 + out, y2 + out),
+                       (x1 - out, y1 - out, x2 + out, y1 + inner), (x1 - out, y2 - inner, x2 + out, y2 + out)):
+        d.box("nwell", a, b, c, e)
+    tap_ring(d, x1 + 0.235, y1 + 0.235, x2 - 0.235, y2 - 0.235, "n")
+
+
+class Router:
+    """Met2 pins led out sideways to one met3 trunk for each net, left and right of the blocks.
+
+    Every pin on one side has a height of its own, so a stub crosses only other nets' trunks, on
+    another layer. A net with pins on both sides gets a met4 strap below the blocks.
+    """
+
+    def __init__(self, d):
+        self.d = d
+        self.pins = []
+
+    def pin(self, net, side, x, y1, y2):
+        self.pins.append((net, side, snap(x), snap(y1), snap(y2)))
+
+    def route(self, left_edge, right_edge, order, widths, labels):
+        d = self.d
+        for side in "LR":
+            mine = sorted((pin for pin in self.pins if pin[1] == side), key=lambda pin: pin[3])
+            for first, second in zip(mine, mine[1:]):
+                if first[0] != second[0] and second[3] < first[4] + 0.3:
+                    raise ValueError(f"pins {first} and {second} overlap")
+        nets = {pin[0] for pin in self.pins}
+        bottom = min(pin[3] for pin in self.pins) - 3.0
+        trunks = {}
+        for side, edge, sign in (("L", left_edge, -1), ("R", right_edge, 1)):
+            used = [net for net in order if any(pin[0] == net and pin[1] == side for pin in self.pins)]
+            used += sorted(net for net in nets - set(order) if any(pin[0] == net and pin[1] == side for pin in self.pins))
+            both = {net for net in nets if {pin[1] for pin in self.pins if pin[0] == net} == {"L", "R"}}
+            columns = []
+            x = edge + sign * 2.0
+            for net in used:
+                width = widths.get(net, 1.0)
+                mine = [pin for pin in self.pins if pin[0] == net and pin[1] == side]
+                span = (bottom - 100.0 if net in both else min(pin[3] for pin in mine), max(pin[4] for pin in mine))
+                for column in columns:
+                    if column["width"] >= width and all(span[0] > b + 3.0 or span[1] < a - 3.0 for a, b in column["spans"]):
+                        break
+                else:
+                    column = {"x": x, "width": width, "spans": []}
+                    columns.append(column)
+                    x += sign * (width + 1.0)
+                column["spans"].append(span)
+                a = column["x"]
+                trunks[(net, side)] = (min(a, a + sign * column["width"]), max(a, a + sign * column["width"]))
+        straps = sorted(net for net in nets if (net, "L") in trunks and (net, "R") in trunks)
+        strap_y = {net: bottom - index * 3.0 for index, net in enumerate(straps)}
+        for (net, side), (a, b) in trunks.items():
+            mine = [pin for pin in self.pins if pin[0] == net and pin[1] == side]
+            low = min(pin[3] for pin in mine)
+            high = max(pin[4] for pin in mine)
+            if net in strap_y:
+                low = strap_y[net] - 2.0
+            d.box("met3", a, low, b, high)
+            for _, _, x, y1, y2 in mine:
+                d.box("met2", min(x, a), y1, max(x, b), y2)
+                d.via("met2", "met3", a, y1, b, y2)
+            if net in labels:
+                d.label("met3", net, (a + b) / 2, high - 0.5)
+        for net, y in strap_y.items():
+            (a, _), (_, b) = trunks[(net, "L")], trunks[(net, "R")]
+            d.box("met4", a, y - 2.0, b, y)
+            for side in "LR":
+                d.via("met3", "met4", *trunks[(net, side)][:1], y - 2.0, trunks[(net, side)][1], y)
+        return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - 2.0
+
+
+def units(pattern, a, b, dummy):
+    """Two-finger units (drain, gate, source, gate, drain) in a centroid order, dummies at both ends."""
+    nets = {"A": a, "B": b, "D": dummy}
+    return [([nets[key][0], nets[key][2], nets[key][0]], [nets[key][1]] * 2) for key in "D" + pattern + "D"]
+
+
+def stack_tracks(y, names, width, space):
+    """Met2 tracks, bottom up from y: net -> (y1, y2)."""
+    tracks = {}
+    for name in names:
+        tracks[name] = (y, y + width)
+        y += width + space
+    return tracks
+
+
+def island_width(nf, l):
+    return 2 * STRIP_EDGE + nf * (l + MOS_PITCH_EXTRA)
+
+
+def row_width(islands, l, gap=0.6):
+    return sum(island_width(len(gates), l) for _, gates in islands) + gap * (len(islands) - 1)
+
+
+def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span):
+    """A centred row with its tracks drawn to +-half_span and led out; returns the row's top."""
+    x0 = -row_width(islands, l) / 2
+    if w >= 3.0:
+        space = (w - 0.8 - len(track_nets) * track_width) / max(1, len(track_nets) - 1)
+        tracks = stack_tracks(y + 0.4, track_nets, track_width, space)
+    else:
+        # narrow devices: the tracks run below the diffusion
+        tracks = stack_tracks(y, track_nets, track_width, 0.45)
+        y = max(b for _, b in tracks.values()) + 0.6
+    gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 0.45)
+    mos_row(d, x0, y, w, l, kind, islands, tracks, gates)
+    spans = list(tracks.items()) + list(gates.items())
+    for net, (a, b) in spans:
+        d.box("met2", -half_span, a, half_span, b)
+        for side in exits[net]:
+            router.pin(net, side, -half_span if side == "L" else half_span, a, b)
+    return max(b for _, b in gates.values()), spans
+
+
+def tie_ring(d, x1, x2, tracks, net):
+    """Via1 from a tap ring's side boxes to the tracks of its net that cross them."""
+    for name, (a, b) in tracks:
+        if name == net:
+            for x in (x1, x2):
+                d.via("met1", "met2", x - 0.41 if x == x1 else x, a, x if x == x1 else x + 0.41, b)
+
+
+def draw_pairs(d, router, y):
+    """M1/M2 and M3/M4 in the deep n-well, then C1, Cc and the gate resistors above it; returns the top."""
+    tail_rows = [units(pattern, ("xp", "gp", "tail"), ("xn", "gn", "tail"), ("tail", "tail", "tail"))
+                 for pattern in M12_PATTERNS]
+    colpitts = units(M34_PATTERN, ("outp", "vg", "sp"), ("outn", "vg", "sn"), ("pw", "pw", "pw"))
+    widest = max(row_width(row, M12_L) for row in tail_rows + [colpitts])
+    ring_x = widest / 2 + 1.0
+    dnw_x = ring_x + 0.41 + 0.6 + 1.03
+    half_span = dnw_x + 0.4 + 1.0
+    exits = {"xp": "L", "gp": "L", "xn": "R", "gn": "R", "tail": "L", "outp": "L", "sp": "L", "outn": "R",
+             "sn": "R", "vg": "L", "pw": "L"}
+
+    # cross-coupled pair in the TAIL well
+    dnw_bottom = y
+    ring_bottom = dnw_bottom + 1.03 + 0.6 + 0.41
+    row_y = ring_bottom + 1.2
+    tracks = []
+    for islands in tail_rows:
+        top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
+                              ["gp", "gn", "tail"], exits, 2.0, half_span)
+        tracks += found
+        row_y = top + 1.5
+    ring_top = row_y - 1.5 + 0.8
+    tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
+    tie_ring(d, -ring_x, ring_x, tracks, "tail")
+
+    # n-well strip between the two p-wells
+    strip = (ring_top + 0.41 + 0.6, ring_top + 0.41 + 0.6 + 2.5)
+    d.box("nwell", -dnw_x, strip[0], dnw_x, strip[1])
+
+    # Colpitts pair in the PW well
+    ring_bottom = strip[1] + 0.6 + 0.41
+    row_y = ring_bottom + 1.2
+    top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["pw", "sp", "sn", "outp", "outn"],
+                          ["vg", "pw"], exits, 1.7, half_span)
+    ring_top = top + 0.8
+    tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
+    tie_ring(d, -ring_x, ring_x, found, "pw")
+    dnw_top = ring_top + 0.41 + 0.6 + 1.03
+    deep_nwell(d, -dnw_x, dnw_bottom, dnw_x, dnw_top)
+
+    # the ring at VDD, through the n-well strip's height
+    vdd = (strip[0] + 0.3, strip[1] - 0.3)
+    d.via("met1", "met2", -dnw_x + 0.235 - 0.41, vdd[0], -dnw_x + 0.235, vdd[1])
+    d.box("met2", -half_span, vdd[0], -dnw_x + 0.235, vdd[1])
+    router.pin("vdd", "L", -half_span, *vdd)
+
+    # C1 and the gate resistors above the deep n-well, mirrored about the axis
+    y = dnw_top + 3.0
+    mim(d, router, -half_span - C1_SIDE + 4.0, y, C1_SIDE, "sp", "outp", "L")
+    top = mim(d, router, half_span - 4.0, y, C1_SIDE, "sn", "outn", "R")
+    for sign, side, gate in ((-1, "L", "gp"), (1, "R", "gn")):
+        x = sign * 4.0
+        end = resistor(d, router, x, y + 3.0, RG_W, RG_L, gate, "vgx", side)
+        tap_ring(d, x - 1.6, y + 2.0, x + 1.6, end + 1.0, "p")
+        ring_side = x - 1.6 - 0.41 if side == "L" else x + 1.6
+        d.via("met1", "met2", ring_side, y + 6.0, ring_side + 0.41, y + 7.0)
+        router.pin("vss", side, ring_side + (0.41 if side == "L" else 0), y + 6.0, y + 7.0)
+    top = max(top, end + 1.5)
+
+    # coupling capacitors, each driven from the opposite tank node
+    y = top + 3.0
+    mim(d, router, -CC_SIDE - 2.0, y, CC_SIDE, "gp", "outn", "L")
+    top = mim(d, router, 2.0, y, CC_SIDE, "gn", "outp", "R")
+    return top
+
+
+def fingers(nf, drain, gate, source):
+    """One island of nf fingers on shared diffusion, sources outermost."""
+    return ([source if index % 2 == 0 else drain for index in range(nf + 1)], [gate] * nf)
+
+
+def draw_group(d, router, y, kind, rows, exits, well="vdd"):
+    """Rows stacked from y inside one tap ring: n rows in the substrate (ring at VSS), p rows in an
+    n-well (ring at VDD). rows: (w, l, islands, track nets, gate nets, track width). Returns the top."""
+    ring_net = "vss" if kind == "n" else well
+    widest = max(row_width(row[2], row[1]) for row in rows)
+    ring_x = widest / 2 + 1.0
+    half_span = ring_x + 0.41 + 2.0
+    ring_bottom = y + 0.41 + (0.4 if kind == "p" else 0.0)
+    row_y = ring_bottom + 1.2
+    spans = []
+    tap_kind = "p" if kind == "n" else "n"
+    for index, (w, l, islands, track_nets, gate_nets, width) in enumerate(rows):
+        top, found = draw_row(d, router, row_y, w, l, kind, islands, track_nets, gate_nets, exits, width, half_span)
+        spans += found
+        row_y = top + 1.5
+        if index < len(rows) - 1:
+            # taps between the rows keep every diffusion within the latch-up distance
+            tap_strip(d, -ring_x, top + 0.5, ring_x, top + 0.91, tap_kind)
+            row_y = top + 2.1
+    ring_top = row_y - 1.5 + 0.8
+    tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p" if kind == "n" else "n")
+    if not any(net == ring_net for net, _ in spans):
+        raise ValueError(f"no {ring_net} track to tie the ring to")
+    tie_ring(d, -ring_x, ring_x, spans, ring_net)
+    top = ring_top + 0.41
+    if kind == "p":
+        d.box("nwell", -ring_x - 0.81, ring_bottom - 0.41 - 0.4, ring_x + 0.81, top + 0.4)
+        top += 0.4
+    return top
+
+
+def draw_tail(d, router, y):
+    """Core tail mirror with its reference in the middle of the array, bias branch, EN switching and
+    the hold capacitors; returns the top."""
+    exits = {"ibias": "L", "ref_mid": "L", "vbn": "L", "pbias": "L", "cas_source": "L", "tail": "L",
+             "vss": "LR", "en": "R", "en_b": "R", "en_d": "R", "vcb": "R", "vcb_bias": "R",
+             "core_mid": "R", "vdd": "R"}
+    third = CORE_NF // 3
+    mirror = fingers(third, "core_mid", "vbn", "vss")
+    cascode = fingers(third, "tail", "vcb", "core_mid")
+    half = fingers(third // 2, "core_mid", "vbn", "vss")
+    half_c = fingers(third // 2, "tail", "vcb", "core_mid")
+    reference = fingers(REF_NF, "ref_mid", "ibias", "vss")
+    reference_c = fingers(REF_NF, "ibias", "vcb_bias", "ref_mid")
+    rows = [
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, MIRROR_L, [half, reference, half], ["vss", "core_mid", "ref_mid"], ["vbn", "ibias"], 0.8),
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+        (MIRROR_W, CASCODE_L, [half_c, reference_c, half_c], ["core_mid", "tail", "ref_mid", "ibias"],
+         ["vcb", "vcb_bias"], 0.56),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "vbn", "vss")], ["vss", "pbias"], ["vbn"], 1.2),
+        (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
+         ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),
+        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
+         ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
+    ]
+    y = draw_group(d, router, y, "n", rows, exits) + 3.0
+    rows = [
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "pbias", "vdd"), fingers(1, "vcb_bias", "pbias", "vdd")],
+         ["vdd", "pbias", "vcb_bias"], ["pbias"], 0.8),
+        (EN_W, 0.15, [fingers(EN1P_NF, "en_b", "en", "vdd"), fingers(EN2P_NF, "en_d", "en_b", "vdd")],
+         ["vdd", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (SWP_W, 0.15, [fingers(SWP_NF, "vcb_bias", "en_b", "vcb")], ["vcb", "vcb_bias"], ["en_b"], 1.2),
+    ]
+    y = draw_group(d, router, y, "p", rows, exits) + 3.0
+
+    # filter and cascode bias resistors in the substrate
+    ring_bottom = y + 0.41
+    end = resistor(d, router, -3.0, ring_bottom + 1.5, RFILTER_W, RFILTER_L, "ibias", "vbn", "L")
+    resistor(d, router, 3.0, ring_bottom + 1.5, RBIAS_W, RBIAS_L, "vss", "cas_source", "R")
+    ring_top = max(end, ring_bottom + 1.5 + RBIAS_L + 4.16) + 1.0
+    tap_ring(d, -5.0, ring_bottom, 5.0, ring_top, "p")
+    d.via("met1", "met2", 5.0, ring_bottom + 6.0, 5.41, ring_bottom + 7.0)
+    router.pin("vss", "R", 5.0, ring_bottom + 6.0, ring_bottom + 7.0)
+    y = ring_top + 3.0
+
+    # hold and compensation capacitors, two to a band
+    pairs = [((CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn")),
+             ((CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn")),
+             ((CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias")),
+             ((CDRAIN_SIDE, "vbn", "en_b"), (CGATE_SIDE, "vcb_bias", "en_d"))]
+    for (left_side, left_bottom, left_top), (right_side, right_bottom, right_top) in pairs:
+        top = mim(d, router, -left_side - 2.0, y, left_side, left_bottom, left_top, "L")
+        top = max(top, mim(d, router, 2.0, y, right_side, right_bottom, right_top, "R"))
+        y = top + 3.0
+    return y
+
+
+def draw_tank(d, router, y):
+    """Bit drivers, varactors with their coupling capacitors, the fixed capacitor and the bank units,
+    P side left of the axis and N side right of it; returns the top."""
+    bits = range(3)
+    exits = {"vss": "LR", "vdd": "R", "vlo": "R", "vmid": "L", "vtune": "L", "gvp": "L", "gvn": "R"}
+    exits.update({f"b{bit}": "L" for bit in bits})
+    exits.update({f"bitb{bit}": "L" for bit in bits})
+    exits.update({f"on{bit}": "R" for bit in bits})
+    exits.update({f"bias{bit}": "R" for bit in bits})
+
+    # bit drivers
+    rows = [
+        (INVN_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vss") for bit in bits],
+         ["vss"] + [f"bitb{bit}" for bit in bits], [f"b{bit}" for bit in bits], 0.5),
+        (INV2N_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vss") for bit in bits]
+         + [fingers(1, f"bias{bit}", f"on{bit}", "vlo") for bit in bits],
+         ["vss", "vlo"] + [f"on{bit}" for bit in bits] + [f"bias{bit}" for bit in bits],
+         [f"bitb{bit}" for bit in bits] + [f"on{bit}" for bit in bits], 0.5),
+    ]
+    y = draw_group(d, router, y, "n", rows, exits) + 3.0
+    rows = [
+        (INVP_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vdd") for bit in bits],
+         ["vdd"] + [f"bitb{bit}" for bit in bits], [f"b{bit}" for bit in bits], 0.5),
+        (INV2P_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vdd") for bit in bits],
+         ["vdd"] + [f"on{bit}" for bit in bits], [f"bitb{bit}" for bit in bits], 0.5),
+    ]
+    y = draw_group(d, router, y, "p", rows, exits) + 3.0
+
+    # varactors and the bias inverters' pull-ups share the well at VMID, 4.5 um or more from the deep n-well
+    rows = [
+        (BIASP_W, 0.15, [fingers(1, f"bias{bit}", f"on{bit}", "vmid") for bit in bits],
+         ["vmid"] + [f"bias{bit}" for bit in bits], [f"on{bit}" for bit in bits], 0.5),
+        (VAR_W, VAR_L, [fingers(VAR_NF, "vtune", "gvp", "vtune"), fingers(VAR_NF, "vtune", "gvn", "vtune")],
+         ["vmid", "vtune"], ["gvp", "gvn"], 1.2),
+    ]
+    y = draw_group(d, router, y, "p", rows, exits, well="vmid") + 3.0
+
+    # varactor gate resistors to VSS, then the coupling capacitors
+    for sign, side, gate in ((-1, "L", "gvp"), (1, "R", "gvn")):
+        x = sign * 4.0
+        end = resistor(d, router, x, y + 1.0, RVAR_W, RVAR_L, "vss", gate, side)
+        tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
+    y = end + 4.0
+    mim(d, router, -CVAR_SIDE - 2.0, y, CVAR_SIDE, "gvp", "outp", "L")
+    y = mim(d, router, 2.0, y, CVAR_SIDE, "gvn", "outn", "R") + 3.0
+
+    # fixed capacitor on the axis
+    y = mim(d, router, -CFIX_SIDE / 2, y, CFIX_SIDE, "outn", "outp", "R", top_exit="L") + 3.0
+
+    # bank units: switch in the substrate on the axis, node resistors beside it, MIMs outside
+    for unit, bit in enumerate(BANK_BITS):
+        np_net, nn_net = f"np{unit}", f"nn{unit}"
+        exits.update({np_net: "L", nn_net: "R"})
+        rows = [(SW_W, 0.15, [fingers(SW_NF, np_net, f"on{bit}", nn_net)], [np_net, nn_net, "vss"], [f"on{bit}"], 0.8)]
+        draw_group(d, router, y, "n", rows, exits)
+        resistor(d, router, -6.0, y + 9.0, RBANK_W, RBANK_L, np_net, f"bias{bit}", "L")
+        resistor(d, router, 6.0, y + 9.0, RBANK_W, RBANK_L, nn_net, f"bias{bit}", "R")
+        mim(d, router, -6.0 - 2.6 - CBANK_SIDE, y + 12.0, CBANK_SIDE, np_net, "outp", "L")
+        mim(d, router, 6.0 + 2.6, y + 12.0, CBANK_SIDE, nn_net, "outn", "R")
+        y += max(9.0 + RBANK_L + 4.16, 12.0 + CBANK_SIDE + 4.0) + 3.0
+    return y
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/nesvo_core.gds")
+    parser.add_argument("--test", action="store_true")
+    parser.add_argument("--block", default="core")
+    args = parser.parse_args()
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    drawers = {"pairs": [draw_pairs], "tail": [draw_tail], "tank": [draw_tank],
+               "core": [draw_tail, draw_pairs, draw_tank]}
+    if args.block in drawers:
+        d = Drawing(f"nesvo_{args.block}")
+        router = Router(d)
+        y = 0.0
+        for draw in drawers[args.block]:
+            y = draw(d, router, y) + 6.0
+        bbox = d.cell.dbbox()
+        router.route(bbox.left, bbox.right, ORDER, WIDTHS, PORTS[args.block])
+        d.layout.write(args.out)
+        return
+    if args.test:
+        d = Drawing("devtest")
+        islands = [(["d", "s", "d"], ["g", "g"]), (["s", "d", "s", "d", "s"], ["g", "h", "h", "g"])]
+        tracks = {"d": (1.0, 2.0), "s": (3.0, 4.0)}
+        gates = {"g": (6.0, 6.6), "h": (7.0, 7.6)}
+        x1, x2, top = mos_row(d, 0, 0, 5.0, 0.15, "n", islands, tracks, gates)
+        for net, (a, b) in {**tracks, **gates}.items():
+            d.box("met2", x1 - 1, a, x2 + 1, b)
+            d.label("met2", net, x1 - 0.5, (a + b) / 2)
+        tap_ring(d, x1 - 1.5, -1.5, x2 + 1.5, 8.5, "p")
+        d.label("met1", "b", x1 - 1.7, 0)
+        router = Router(d)
+        for net, (a, b) in {**tracks, **gates}.items():
+            router.pin(net, "L", x1 - 1, a, b)
+        mim(d, router, 0, 12, 10, "d", "b", "L")
+        resistor(d, router, 14, 12, 0.35, 12, "s", "g", "R")
+        resistor(d, router, 14, 30, 1.41, 8, "h", "d", "R")
+        tap_ring(d, 12, 10, 16, 44, "p")
+        router.route(-4, 22, [], {}, {"b", "d"})
+        d.layout.write(args.out)
+        return
+
+
+if __name__ == "__main__":
+    main()

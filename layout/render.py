@@ -1,0 +1,15 @@
+"""Picture of a GDS for the docs, coloured with the kit's layer properties."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 420, 980)

@@ -129,3 +129,34 @@ divider raises PW by about 0.3 V. At ss_hot and 100 C the well current rises fro
 about a thousand times less than the plan's estimate. The fault stays in the configuration as
 a listed miss until a guard that this slip can fail is chosen. No limit was changed and the
 design was not weakened to catch it.
+
+## Drawn core
+
+The core is drawn by `layout/nesvo_core.py` (`make layout`) from klayout.db shapes. Each block
+is a stack of rows, and every net leaves its block as a met2 pin to a met3 trunk of its own at
+the left (P side) or right (N side) of the stack. Pins on one side never share a height, so
+the wiring is correct by construction, and nets used on both sides are joined by met4 straps
+under the stack. Figures below are from Magic's extraction of that layout against copies of
+the core's schematics without their estimated wire loads.
+
+**Listed schematic blocks put the row back on the schematic.** With the bias, buffer, inductor
+and divider listed as cells without a layout, signoff simulated the extracted core but judged
+`core_startup_margin` as a schematic figure. The core's configuration brings those blocks in
+through `[spice] include` instead, so only the core is a cell.
+
+**Routing costs the tank about 1 pF a side.** In the lowest band at ss_hot (gm bench, no
+mismatch) the extracted core runs at 2.36 GHz against 2.60 GHz for the schematic with its
+estimated loads, and the start-up ratio falls from 1.76 to 1.52. Extraction puts about 0.7 pF
+of wiring on each of OUTP and OUTN. The largest parts are the trunks to VSS (about 190 fF),
+OUTP to OUTN (90 fF), and about 0.083 fF/um2 of met3 to met4 overlap that Magic adds across
+every MIM, on top of the kit's own MIM value (about 120 fF across each Cc and 110 fF across
+each varactor coupler). Narrowing the tank trunks from 3 to 1.5 um gave back only 0.03 of
+ratio, and pulling the top plate 1 um inside the capm changed the MIM figure by 5 %, so the
+next floor plan must put the tank beside the pairs and shorten the tank trunks.
+
+**Narrow devices have no room for tracks.** The 0.5 and 1 um bit-driver devices cannot carry
+met2 tracks across their diffusion, so their source and drain strips run down to tracks below
+the row.
+
+**Wide rows broke the latch-up rule.** Magic's LU.2 flagged n-diffusion more than 15 um from a
+p-tap in the 47 um tail rows. A tap strip now runs between every two rows of a group.

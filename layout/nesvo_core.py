@@ -1,5 +1,6 @@
 """NESVO core layout: the pairs in deep n-well, the tail mirror and the tank, drawn from shapes."""
 import argparse
+from contextlib import contextmanager
 from pathlib import Path
 
 import klayout.db as db
@@ -25,15 +26,21 @@ EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 12, 6, 24, 12
 SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 
 # tank
-VAR_W, VAR_L, VAR_NF = 5.0, 0.15, 76
-CVAR_SIDE = 36.0
+VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
+CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 13.0
+CFIX_SIDE = 9.5
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
-CBANK_SIDE = 8.0
-SW_W, SW_NF = 4.0, 6
-INVN_W, INVP_W, INV2N_W, INV2P_W, BIASP_W = 0.5, 1.0, 1.0, 2.0, 1.0
+CBANK_SIDE = 9.0
+SW_W, SW_NF = 5.0, 12
+INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.0
+CON_SIDE, CBIAS_SIDE = 20.0, 10.0
 RBANK_W, RBANK_L = 0.35, 20.0
+
+# OUTP and OUTN run on met4 buses at -BUS_X and +BUS_X, over the inner edge of every tank MIM
+BUS_X, BUS_W = 15.5, 2.0
+MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the bus's via3 sit inside the capm
+DRIVER_MIM_X = 27.0
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -55,16 +62,14 @@ VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "v
 GRID = 0.005
 
 PORTS = {
-    "pairs": "outp outn sp sn xp xn vg vgx pw tail vdd vss",
-    "tail": "tail ibias en vbn vcb vdd vss",
-    "tank": "outp outn vtune b2 b1 b0 vmid vlo vdd vss",
     "core": "outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vmid vlo vdd vss",
 }
 PORTS = {block: set(names.split()) for block, names in PORTS.items()}
 
-# trunk order outwards from the blocks, the same on both sides so that the tank nets mirror
-ORDER = ["outp", "outn", "sp", "sn", "xp", "xn", "gp", "gn", "vdd", "vss", "tail", "vg", "vgx", "pw"]
-WIDTHS = {"outp": 1.5, "outn": 1.5, "vdd": 3.0, "vss": 3.0, "tail": 3.0, "sp": 2.0, "sn": 2.0, "xp": 2.0, "xn": 2.0}
+# trunk order outwards from the blocks; the tank nets stay local and get no trunk
+ORDER = ["xp", "xn", "tail", "vg", "vgx", "pw", "vdd", "vss", "vtune", "vmid", "vlo"]
+WIDTHS = {"vdd": 3.0, "vss": 3.0, "tail": 3.0, "xp": 2.0, "xn": 2.0}
+LOCAL = {"outp", "outn", "sp", "sn"}
 
 
 def snap(value):
@@ -78,14 +83,24 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
         self.label_index = {key: self.layout.layer(*number) for key, number in LABELS.items()}
+        self.dx = 0.0
+
+    @contextmanager
+    def shifted(self, dx):
+        """Draw a block centred on x = dx instead of the axis."""
+        self.dx = snap(dx)
+        try:
+            yield
+        finally:
+            self.dx = 0.0
 
     def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
+        x1, x2 = sorted((snap(x1 + self.dx), snap(x2 + self.dx)))
         y1, y2 = sorted((snap(y1), snap(y2)))
         self.cell.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
 
     def label(self, layer, text, x, y):
-        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x + self.dx), snap(y)))
 
     def cuts(self, layer, x1, y1, x2, y2):
         """An array of cuts centred in a box, inside the enclosure that the layer needs."""
@@ -219,15 +234,14 @@ def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
     top_exit = top_exit or exit
     d.box("capm", x, y, x + side, y + side)
     d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    d.cuts("via3", x + 0.16, y + 0.16, x + side - 0.16, y + side - 0.16)
-    d.box("met4", x + 0.1, y + 0.1, x + side - 0.1, y + side - 0.1)
 
-    # bottom plate tab beside the plate, top plate tab above it
+    # bottom plate tab beside the plate, top plate strap up one edge and out above it
     tab = (x - 2.7, x - 0.2) if exit == "L" else (x + side + 0.2, x + side + 2.7)
     riser = (x + 0.1, x + 2.6) if top_exit == "L" else (x + side - 2.6, x + side - 0.1)
     d.via("met2", "met3", tab[0], y - 0.2, tab[1], y + 2.3)
     router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2, y + 2.3)
-    d.box("met4", riser[0], y + side - 0.1, riser[1], y + side + 4.0)
+    d.cuts("via3", riser[0], y + 0.16, riser[1], y + side - 0.16)
+    d.box("met4", riser[0], y + 0.1, riser[1], y + side + 4.0)
     d.via("met2", "met4", riser[0], y + side + 1.6, riser[1], y + side + 4.0)
     router.pin(top, top_exit, riser[0] if top_exit == "R" else riser[1], y + side + 1.6, y + side + 4.0)
     return y + side + 4.0
@@ -288,7 +302,15 @@ class Router:
         self.pins = []
 
     def pin(self, net, side, x, y1, y2):
-        self.pins.append((net, side, snap(x), snap(y1), snap(y2)))
+        self.pins.append((net, side, snap(x + self.d.dx), snap(y1), snap(y2)))
+
+    def take(self, net, side=None):
+        """Remove a local net's pins from the routing and return them."""
+        mine = [pin for pin in self.pins if pin[0] == net and side in (None, pin[1])]
+        if not mine:
+            raise ValueError(f"no pins for {net}")
+        self.pins = [pin for pin in self.pins if pin not in mine]
+        return mine
 
     def route(self, left_edge, right_edge, order, widths, labels):
         d = self.d
@@ -394,7 +416,8 @@ def tie_ring(d, x1, x2, tracks, net):
 
 
 def draw_pairs(d, router, y):
-    """M1/M2 and M3/M4 in the deep n-well, then C1, Cc and the gate resistors above it; returns the top."""
+    """M1/M2 and M3/M4 in the deep n-well; returns its top. The tank nets and the gate and source
+    nets leave as pins for local wiring, each on the side of the MIM it meets."""
     tail_rows = [units(pattern, ("xp", "gp", "tail"), ("xn", "gn", "tail"), ("tail", "tail", "tail"))
                  for pattern in M12_PATTERNS]
     colpitts = units(M34_PATTERN, ("outp", "vg", "sp"), ("outn", "vg", "sn"), ("pw", "pw", "pw"))
@@ -402,7 +425,7 @@ def draw_pairs(d, router, y):
     ring_x = widest / 2 + 1.0
     dnw_x = ring_x + 0.41 + 0.6 + 1.03
     half_span = dnw_x + 0.4 + 1.0
-    exits = {"xp": "L", "gp": "L", "xn": "R", "gn": "R", "tail": "L", "outp": "L", "sp": "L", "outn": "R",
+    exits = {"xp": "L", "gn": "L", "xn": "R", "gp": "R", "tail": "L", "outp": "L", "sp": "L", "outn": "R",
              "sn": "R", "vg": "L", "pw": "L"}
 
     # cross-coupled pair in the TAIL well
@@ -412,7 +435,7 @@ def draw_pairs(d, router, y):
     tracks = []
     for islands in tail_rows:
         top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
-                              ["gp", "gn", "tail"], exits, 2.0, half_span)
+                              ["gp", "tail", "gn"], exits, 2.0, half_span)
         tracks += found
         row_y = top + 1.5
     ring_top = row_y - 1.5 + 0.8
@@ -426,7 +449,8 @@ def draw_pairs(d, router, y):
     # Colpitts pair in the PW well
     ring_bottom = strip[1] + 0.6 + 0.41
     row_y = ring_bottom + 1.2
-    top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["pw", "sp", "sn", "outp", "outn"],
+    # the tank nets take the outer tracks, as far apart as the row allows
+    top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["outp", "sp", "pw", "sn", "outn"],
                           ["vg", "pw"], exits, 1.7, half_span)
     ring_top = top + 0.8
     tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
@@ -439,25 +463,7 @@ def draw_pairs(d, router, y):
     d.via("met1", "met2", -dnw_x + 0.235 - 0.41, vdd[0], -dnw_x + 0.235, vdd[1])
     d.box("met2", -half_span, vdd[0], -dnw_x + 0.235, vdd[1])
     router.pin("vdd", "L", -half_span, *vdd)
-
-    # C1 and the gate resistors above the deep n-well, mirrored about the axis
-    y = dnw_top + 3.0
-    mim(d, router, -half_span - C1_SIDE + 4.0, y, C1_SIDE, "sp", "outp", "L")
-    top = mim(d, router, half_span - 4.0, y, C1_SIDE, "sn", "outn", "R")
-    for sign, side, gate in ((-1, "L", "gp"), (1, "R", "gn")):
-        x = sign * 4.0
-        end = resistor(d, router, x, y + 3.0, RG_W, RG_L, gate, "vgx", side)
-        tap_ring(d, x - 1.6, y + 2.0, x + 1.6, end + 1.0, "p")
-        ring_side = x - 1.6 - 0.41 if side == "L" else x + 1.6
-        d.via("met1", "met2", ring_side, y + 6.0, ring_side + 0.41, y + 7.0)
-        router.pin("vss", side, ring_side + (0.41 if side == "L" else 0), y + 6.0, y + 7.0)
-    top = max(top, end + 1.5)
-
-    # coupling capacitors, each driven from the opposite tank node
-    y = top + 3.0
-    mim(d, router, -CC_SIDE - 2.0, y, CC_SIDE, "gp", "outn", "L")
-    top = mim(d, router, 2.0, y, CC_SIDE, "gn", "outp", "R")
-    return top
+    return dnw_top
 
 
 def fingers(nf, drain, gate, source):
@@ -556,66 +562,178 @@ def draw_tail(d, router, y):
     return y
 
 
-def draw_tank(d, router, y):
-    """Bit drivers, varactors with their coupling capacitors, the fixed capacitor and the bank units,
-    P side left of the axis and N side right of it; returns the top."""
+def tank_mim(d, sign, y, side):
+    """A tank MIM on one side of the axis, its capm's inner edge under the bus there; the top plate
+    is contacted only by a via3 column under the bus. Returns the bottom plate's box."""
+    x1, x2 = sorted((sign * MIM_INNER, sign * (MIM_INNER + side)))
+    d.box("capm", x1, y, x2, y + side)
+    d.box("met3", x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2)
+    d.cuts("via3", sign * (BUS_X - BUS_W / 2), y + 0.16, sign * (BUS_X + BUS_W / 2), y + side - 0.16)
+    return x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2
+
+
+def join(d, pins, x1, x2, reach=()):
+    """A short met3 trunk over x1..x2 for one net's pins, with met2 stubs and via2 from each pin.
+    reach: more (y1, y2) spans that the trunk must cover, where a plate or tab meets it."""
+    spans = [(y1, y2) for _, _, _, y1, y2 in pins] + list(reach)
+    d.box("met3", x1, min(a for a, _ in spans), x2, max(b for _, b in spans))
+    for _, _, x, y1, y2 in pins:
+        d.box("met2", min(x, x1), y1, max(x, x2), y2)
+        d.via("met2", "met3", x1, y1, x2, y2)
+
+
+def side_box(sign, near, far):
+    """x1, x2 of a span from near to far (distances from the axis) on one side."""
+    return tuple(sorted((sign * near, sign * far)))
+
+
+def varactor_rows(gate):
+    per_row = VAR_NF // VAR_ROWS
+    if per_row * VAR_ROWS != VAR_NF:
+        raise ValueError("VAR_NF must split evenly into VAR_ROWS")
+    return [(VAR_W, VAR_L, [fingers(per_row, "vtune", gate, "vtune")], ["vmid", "vtune"], [gate], 1.2)] * VAR_ROWS
+
+
+def group_half_span(rows):
+    return max(row_width(row[2], row[1]) for row in rows) / 2 + 1.0 + 0.41 + 2.0
+
+
+def draw_drivers(d, router, y):
+    """Bit drivers; their hold MIMs sit beside the bank. Returns the top."""
     bits = range(3)
-    exits = {"vss": "LR", "vdd": "R", "vlo": "R", "vmid": "L", "vtune": "L", "gvp": "L", "gvn": "R"}
+    exits = {"vss": "LR", "vdd": "R", "vlo": "R", "vmid": "L"}
     exits.update({f"b{bit}": "L" for bit in bits})
     exits.update({f"bitb{bit}": "L" for bit in bits})
     exits.update({f"on{bit}": "R" for bit in bits})
     exits.update({f"bias{bit}": "R" for bit in bits})
-
-    # bit drivers
+    bitb = [f"bitb{bit}" for bit in bits]
+    on = [f"on{bit}" for bit in bits]
+    bias = [f"bias{bit}" for bit in bits]
     rows = [
-        (INVN_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vss") for bit in bits],
-         ["vss"] + [f"bitb{bit}" for bit in bits], [f"b{bit}" for bit in bits], 0.5),
-        (INV2N_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vss") for bit in bits]
-         + [fingers(1, f"bias{bit}", f"on{bit}", "vlo") for bit in bits],
-         ["vss", "vlo"] + [f"on{bit}" for bit in bits] + [f"bias{bit}" for bit in bits],
-         [f"bitb{bit}" for bit in bits] + [f"on{bit}" for bit in bits], 0.5),
+        (INVN_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vss") for bit in bits], ["vss"] + bitb,
+         [f"b{bit}" for bit in bits], 0.5),
+        (INV2N_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vss") for bit in bits], ["vss"] + on, bitb, 0.5),
+        (BIASN_W, 0.15, [fingers(1, f"bias{bit}", f"on{bit}", "vlo") for bit in bits], ["vlo"] + bias, on, 0.5),
     ]
     y = draw_group(d, router, y, "n", rows, exits) + 3.0
     rows = [
-        (INVP_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vdd") for bit in bits],
-         ["vdd"] + [f"bitb{bit}" for bit in bits], [f"b{bit}" for bit in bits], 0.5),
-        (INV2P_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vdd") for bit in bits],
-         ["vdd"] + [f"on{bit}" for bit in bits], [f"bitb{bit}" for bit in bits], 0.5),
+        (INVP_W, 0.15, [fingers(1, f"bitb{bit}", f"b{bit}", "vdd") for bit in bits], ["vdd"] + bitb,
+         [f"b{bit}" for bit in bits], 0.5),
+        (INV2P_W, 0.15, [fingers(1, f"on{bit}", f"bitb{bit}", "vdd") for bit in bits], ["vdd"] + on, bitb, 0.5),
     ]
     y = draw_group(d, router, y, "p", rows, exits) + 3.0
+    rows = [(BIASP_W, 0.15, [fingers(1, f"bias{bit}", f"on{bit}", "vmid") for bit in bits], ["vmid"] + bias, on, 0.5)]
+    return draw_group(d, router, y, "p", rows, exits, well="vmid")
 
-    # varactors and the bias inverters' pull-ups share the well at VMID, 4.5 um or more from the deep n-well
-    rows = [
-        (BIASP_W, 0.15, [fingers(1, f"bias{bit}", f"on{bit}", "vmid") for bit in bits],
-         ["vmid"] + [f"bias{bit}" for bit in bits], [f"on{bit}" for bit in bits], 0.5),
-        (VAR_W, VAR_L, [fingers(VAR_NF, "vtune", "gvp", "vtune"), fingers(VAR_NF, "vtune", "gvn", "vtune")],
-         ["vmid", "vtune"], ["gvp", "gvn"], 1.2),
-    ]
-    y = draw_group(d, router, y, "p", rows, exits, well="vmid") + 3.0
 
-    # varactor gate resistors to VSS, then the coupling capacitors
-    for sign, side, gate in ((-1, "L", "gvp"), (1, "R", "gvn")):
+def draw_core(d, router, y):
+    """The pairs with the whole tank around them. OUTP runs on a met4 bus left of the axis and
+    OUTN on its mirror, over C1, Cc, the varactor couplers and the bank MIMs stacked above the
+    deep n-well. The Cc and varactor gate nets, SP, SN and the bank nodes are joined by short
+    local met3 trunks; everything else leaves as pins for the side trunks. Returns the top."""
+    dnw_top = draw_pairs(d, router, y)
+    sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
+    out = {-1: "outp", 1: "outn"}
+    bus_bottom = {}
+    for sign, side, _, _ in sides:
+        (_, _, x, y1, y2), = router.take(out[sign])
+        far = BUS_X + BUS_W / 2
+        x1, x2 = side_box(sign, abs(x), far)
+        d.box("met2", x1, y1, x2, y2)
+        x1, x2 = side_box(sign, BUS_X - BUS_W / 2, far)
+        d.via("met2", "met4", x1, y1, x2, y2)
+        bus_bottom[sign] = y1
+
+    # C1 and the VGX gate resistors
+    y = dnw_top + 3.0
+    gate_pins = {}
+    for sign, side, mine, other in sides:
+        plate = tank_mim(d, sign, y, C1_SIDE)
+        source = f"s{mine}"
+        near = MIM_INNER + C1_SIDE + 0.2
+        join(d, router.take(source), *side_box(sign, near - 1.0, near), reach=[(plate[1], plate[1] + 1.0)])
         x = sign * 4.0
-        end = resistor(d, router, x, y + 1.0, RVAR_W, RVAR_L, "vss", gate, side)
-        tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
-    y = end + 4.0
-    mim(d, router, -CVAR_SIDE - 2.0, y, CVAR_SIDE, "gvp", "outp", "L")
-    y = mim(d, router, 2.0, y, CVAR_SIDE, "gvn", "outn", "R") + 3.0
+        end = resistor(d, router, x, y + 3.0, RG_W, RG_L, f"g{other}", "vgx", side)
+        tap_ring(d, x - 1.6, y + 2.0, x + 1.6, end + 1.0, "p")
+        ring_side = x - 1.6 - 0.41 if side == "L" else x + 1.6
+        d.via("met1", "met2", ring_side, y + 6.0, ring_side + 0.41, y + 7.0)
+        router.pin("vss", side, ring_side + (0.41 if side == "L" else 0), y + 6.0, y + 7.0)
+        gate_pins[sign] = router.take(f"g{other}")
+    top = max(y + C1_SIDE + 0.2, end + 1.41)
 
-    # fixed capacitor on the axis
-    y = mim(d, router, -CFIX_SIDE / 2, y, CFIX_SIDE, "outn", "outp", "R", top_exit="L") + 3.0
+    # coupling capacitors, each on the side of the tank node that drives it
+    y = top + 3.0
+    for sign, side, mine, other in sides:
+        plate = tank_mim(d, sign, y, CC_SIDE)
+        near = MIM_INNER + C1_SIDE + 3.0
+        join(d, gate_pins[sign], *side_box(sign, near, near + 1.0), reach=[(plate[1], plate[1] + 1.0)])
+    cc_bottom, top = y, y + CC_SIDE + 0.2
 
-    # bank units: switch in the substrate on the axis, node resistors beside it, MIMs outside
+    # varactor couplers with the fixed capacitor between them; varactors and their gate resistors
+    # outside the couplers, from the Cc band up
+    y = top + 3.0
+    column_top = y + CVAR_SIDE
+    for sign, side, mine, other in sides:
+        gate = f"gv{mine}"
+        plate = tank_mim(d, sign, y, CVAR_SIDE)
+        edge = MIM_INNER + CVAR_SIDE + 0.2
+        rows = varactor_rows(gate)
+        half_span = group_half_span(rows)
+        outward, inward = side, "R" if side == "L" else "L"
+        exits = {"vmid": outward, "vtune": outward, gate: inward}
+        x = sign * (edge + 1.0 + 2.3)
+        end = resistor(d, router, x, cc_bottom + 1.0, RVAR_W, RVAR_L, gate, "vlo", outward)
+        tap_ring(d, x - 1.6, cc_bottom, x + 1.6, end + 1.0, "p")
+        with d.shifted(sign * (edge + 0.5 + half_span)):
+            group_top = draw_group(d, router, end + 2.5, "p", rows, exits, well="vmid")
+        column_top = max(column_top, group_top)
+        join(d, router.take(gate), *side_box(sign, edge, edge + 1.0), reach=[(plate[1], plate[3])])
+
+    # fixed capacitor: top plate to OUTP and bottom plate to OUTN, each by a short met4 strap
+    half = CFIX_SIDE / 2
+    fix_y = y + (CVAR_SIDE - CFIX_SIDE) / 2
+    middle = fix_y + half
+    d.box("capm", -half, fix_y, half, fix_y + CFIX_SIDE)
+    d.box("met3", -half - 0.2, fix_y - 0.2, half + 2.5, fix_y + CFIX_SIDE + 0.2)
+    d.cuts("via3", -half + 0.1, middle - 1.0, -half + 2.0, middle + 1.0)
+    d.box("met4", -BUS_X, middle - 1.0, -half + 2.0, middle + 1.0)
+    d.cuts("via3", half + 0.9, middle - 1.0, half + 2.5, middle + 1.0)
+    d.box("met4", half + 0.9, middle - 1.0, BUS_X, middle + 1.0)
+    y = max(column_top, y + CVAR_SIDE + 0.2) + 3.0
+
+    # bank units: switch on the axis, node resistors beside it, MIMs under the buses
+    exits = {"vss": "LR"}
     for unit, bit in enumerate(BANK_BITS):
-        np_net, nn_net = f"np{unit}", f"nn{unit}"
-        exits.update({np_net: "L", nn_net: "R"})
-        rows = [(SW_W, 0.15, [fingers(SW_NF, np_net, f"on{bit}", nn_net)], [np_net, nn_net, "vss"], [f"on{bit}"], 0.8)]
-        draw_group(d, router, y, "n", rows, exits)
-        resistor(d, router, -6.0, y + 9.0, RBANK_W, RBANK_L, np_net, f"bias{bit}", "L")
-        resistor(d, router, 6.0, y + 9.0, RBANK_W, RBANK_L, nn_net, f"bias{bit}", "R")
-        mim(d, router, -6.0 - 2.6 - CBANK_SIDE, y + 12.0, CBANK_SIDE, np_net, "outp", "L")
-        mim(d, router, 6.0 + 2.6, y + 12.0, CBANK_SIDE, nn_net, "outn", "R")
-        y += max(9.0 + RBANK_L + 4.16, 12.0 + CBANK_SIDE + 4.0) + 3.0
+        nodes = {-1: f"np{unit}", 1: f"nn{unit}"}
+        exits.update({nodes[-1]: "L", nodes[1]: "R", f"on{bit}": "L"})
+        rows = [(SW_W, 0.15, [fingers(SW_NF, nodes[-1], f"on{bit}", nodes[1])], [nodes[-1], nodes[1], "vss"],
+                 [f"on{bit}"], 0.8)]
+        draw_group(d, router, y + 6.0, "n", rows, exits)
+        mim_y = y + 8.0
+        for sign, side, _, _ in sides:
+            x = sign * 9.0
+            end = resistor(d, router, x, y + 1.0, RBANK_W, RBANK_L, nodes[sign], f"bias{bit}", side)
+            tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
+            plate = tank_mim(d, sign, mim_y, CBANK_SIDE)
+            # Magic wants 1.34 um from a capm to any met3 that does not surround it
+            x1, x2 = side_box(sign, 11.9, MIM_INNER)
+            d.box("met3", x1, mim_y + 1.0, x2, mim_y + 3.0)
+            join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
+        bus_top = mim_y + CBANK_SIDE
+
+        # the drivers' hold MIMs, outside the bank MIMs; their pins fall between the units' pins
+        if unit < 3:
+            mim(d, router, -DRIVER_MIM_X - CON_SIDE, y - 2.0, CON_SIDE, "vss", f"on{unit}", "L")
+            mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit}", "R")
+        y = end + 1.41 + 2.0
+
+    # the buses and the labels of the local ports
+    for sign, side, mine, _ in sides:
+        x1, x2 = side_box(sign, BUS_X - BUS_W / 2, BUS_X + BUS_W / 2)
+        d.box("met4", x1, bus_bottom[sign], x2, bus_top)
+        d.label("met4", out[sign], (x1 + x2) / 2, (bus_bottom[sign] + bus_top) / 2)
+        near = MIM_INNER + C1_SIDE + 0.2
+        d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
     return y
 
 
@@ -623,19 +741,16 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default="build/layout/nesvo_core.gds")
     parser.add_argument("--test", action="store_true")
-    parser.add_argument("--block", default="core")
     args = parser.parse_args()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    drawers = {"pairs": [draw_pairs], "tail": [draw_tail], "tank": [draw_tank],
-               "core": [draw_tail, draw_pairs, draw_tank]}
-    if args.block in drawers:
-        d = Drawing(f"nesvo_{args.block}")
+    if not args.test:
+        d = Drawing("nesvo_core")
         router = Router(d)
-        y = 0.0
-        for draw in drawers[args.block]:
-            y = draw(d, router, y) + 6.0
+        y = draw_tail(d, router, 0.0) + 6.0
+        y = draw_drivers(d, router, y) + 6.0
+        draw_core(d, router, y)
         bbox = d.cell.dbbox()
-        router.route(bbox.left, bbox.right, ORDER, WIDTHS, PORTS[args.block])
+        router.route(bbox.left, bbox.right, ORDER, WIDTHS, PORTS["core"] - LOCAL)
         d.layout.write(args.out)
         return
     if args.test:

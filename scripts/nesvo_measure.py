@@ -838,10 +838,52 @@ def worse_start(times, max_spread=0.5e-9):
     if len(pairs) != 2:
         raise MeasurementError(f"need the times of two kick polarities, got {len(pairs)}")
     max_spread = _positive("max_spread", max_spread)
-    label, later = worse(pairs, "max")
-    _, earlier = worse(pairs, "min")
+    label, later = worst(pairs, "max")
+    _, earlier = worst(pairs, "min")
     if later - earlier > max_spread:
         raise MeasurementVoid(f"kick polarities disagree by {1e9 * (later - earlier):.3g} ns "
                               f"(limit {1e9 * max_spread:.3g} ns), so the start was seeded "
                               "before the kick")
     return label, later
+
+
+# divided clock
+
+def phase_drift_deg(t, fast, slow, ratio=2, window=10e-9, min_edges=4):
+    """Wander of the slow clock's rising edges against every ratio-th cycle of the fast one.
+
+    Each slow edge is placed on the fast clock's edge count by interpolation; a divider locked
+    to the fast clock lands on the same fraction of a divided period every time, so the spread
+    of that fraction over the window, in degrees of the divided period, is the drift.
+    """
+    t, fast = _series(t, fast, "t", "fast")
+    _, slow = _series(t, slow, "t", "slow")
+    if not isinstance(ratio, int) or ratio < 1:
+        raise MeasurementError(f"ratio must be a whole number of at least 1, got {ratio!r}")
+    keep_t, keep_fast = _last_window(t, fast, window, "window")
+    keep_slow = slow[t >= keep_t[0]]
+
+    edges = []
+    for name, x in (("fast", keep_fast), ("slow", keep_slow)):
+        amplitude = _swing(keep_t, x)
+        if amplitude <= 0.0:
+            raise MeasurementVoid(f"the {name} clock does not swing in the window")
+        hysteresis = 0.2 * amplitude
+        edges.append(_rising_crossings(keep_t, x - _centre(keep_t, x, hysteresis), hysteresis))
+    fast_edges, slow_edges = edges
+    slow_edges = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])] \
+        if fast_edges.size else slow_edges[:0]
+    if slow_edges.size < min_edges:
+        raise MeasurementVoid(f"only {slow_edges.size} divided edges inside the window, "
+                              f"need {min_edges}")
+
+    count = np.interp(slow_edges, fast_edges, np.arange(fast_edges.size, dtype=float))
+    steps = np.diff(count) / ratio
+    if np.any(np.abs(steps - 1.0) > 0.25):
+        raise MeasurementVoid(f"the slow clock is not the fast one divided by {ratio}: "
+                              f"{steps.min():.3g} to {steps.max():.3g} divided periods "
+                              "between its edges")
+    offset = count / ratio - np.arange(slow_edges.size)
+    offset = offset - offset[0]
+    offset = offset - np.round(offset)
+    return float(360.0 * (offset.max() - offset.min()))

@@ -22,3 +22,8 @@ print(f"amplitude_v = {vco['amplitude']:.4f}")
 print(f"clock_swing_mv = {1e3 * clock['amplitude']:.1f}")
 print(f"divided_ghz = {divided['freq_hz'] / 1e9:.5f}")
 print(f"div_ratio = {vco['freq_hz'] / divided['freq_hz']:.5f}")
+
+# the divided clock's edges against every second tank cycle, over the same read window
+drift = measure.phase_drift_deg(t, data["v(xdut.outp)"] - data["v(xdut.outn)"],
+                                data["v(qp)"] - data["v(qn)"], ratio=2, window=10e-9)
+print(f"divided_drift_deg = {drift:.3f}")

@@ -7,15 +7,15 @@
 * above the gate's peak, so the device never accumulates. We use the shortest channel because
 * its lower threshold puts the middle of the change near 0.75 V with the gate this low, which
 * a longer one would need a gate bias below VSS for.
-xcvp outp gvp sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xcvp outp gvp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, four times the varactor's largest
 xcvn outn gvn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xvp vtune gvp vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
+xvp vtune gvp vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02 $ span over 1.6 bank steps in the lowest band at ss_hot
 xvn vtune gvn vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
 xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.19 pF, puts 3.58 GHz at ss_hot and 2.87 GHz at ff_hot
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver
@@ -64,7 +64,7 @@ xbiasn bias on vlo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * one bank unit: a MIM each side and a floating switch between them
 .subckt nesvo_bank_unit outp outn on bias vss
 
-xcp outp np sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcp outp np sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ bank step of about 0.15 pF a side
 xcn outn nn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * switch, wide for the lowest band's start-up at ss_hot, where all seven are on

@@ -160,3 +160,69 @@ the row.
 
 **Wide rows broke the latch-up rule.** Magic's LU.2 flagged n-diffusion more than 15 um from a
 p-tap in the 47 um tail rows. A tap strip now runs between every two rows of a group.
+
+## Tank repairs
+
+The coil's series resistance is now the kit's met5 resistor, 10 um wide and 724.55 um per nH,
+which gives a Q of 10 at 3.2 GHz at 27 C with typical metal and lets the loss follow
+temperature and the res corner. The gm bench prints the tank coil's resistance from its DC
+drop: 3.515 Ohm at ss_hot and 2.542 Ohm at ss_cold for 1.18 nH (schematic, `gm` bench).
+
+**The met5 coil cost the start-up margin.** At ss_hot the coil loss rises about 1.48 times, so
+we raised the tank inductance from 1 to 1.18 nH at the same Q and rescaled the tank
+capacitance. That alone gave 1.76 (nominal, lowest band at 1.2 V), because the wider range
+put the lowest band near 2.45 GHz, where a series-loss coil has a lower parallel resistance.
+Widening the bank switches from 30 to 60 um took out their loss with all seven units on, and
+a smaller fixed MIM lifted the bottom of the range, for 1.91 nominal. With 30 samples the
+mean less 3 sigma is 1.845 at ss_hot and 2.917 at ss_cold (schematic, `gm` bench).
+
+| part (ss_hot, lowest band at 0.3 V, `parts` bench, schematic) | ratio |
+|---|---|
+| whole core | 2.026 |
+| cross-coupled path alone | 1.998 |
+| Colpitts path alone | 0.041 |
+| coupling inductors shorted | 2.003 |
+
+**The varactor needed a short channel to centre with its well off VTUNE.** With the n-well at
+a fixed potential, the diffusions at VTUNE and the gate at VSS, a 0.35 um pfet_01v8 puts the
+middle of its change near 0.9 V, and centring it at 0.75 V would take a gate bias below VSS.
+At 0.15 um the lower threshold brings the middle to 0.66 to 0.79 V over the corners. The well
+sits at VMID (0.55 VDD, from `nesvo_tankbias`), which stays above the gate's peak at 1.5 V,
+and the gate is held at VLO, so the device never accumulates.
+
+**The low bands at the slow corners split badly about 0.75 V.** At ss_hot and ss_cold the
+lowest bands run at 0.44 to 0.77 V of differential amplitude, so their varactor curve is
+narrow, and the middle moves about 0.15 V between 0 C and 100 C. With a 480 um varactor the
+split ratio fell to 0.86 in band 110 at ss_cold. At 680 um, with a 44 um coupling MIM so that
+the series capacitor does not eat the span, the worst split is 1.55 (ss_cold), and every band
+spans well over 1.6 bank steps.
+
+**The bank switch gates rang past 2.0 V at ff_hot.** The first stress run read 2.018 V on a
+bias driver, with its gate on a switch gate node that carries the tank's even harmonic on top
+of 1.95 V. Each bit's gate and bias node now has a MIM to VSS and the gate buffer is twice as
+strong, and the worst device reads 1.962 V.
+
+**Supply pushing rose to 98 MHz/V.** VMID and VLO are resistive taps of VDD, so the varactor's
+well and gate move with the supply and shift its curve by about 0.1 V per volt. This misses
+the 60 MHz/V stretch goal at tt (`pushing` bench, schematic). A well and gate bias that does
+not follow VDD would fix it and is still open.
+
+**Range with the floor-plan wire load.** With 60 fF a side on OUTP and OUTN and the fixed MIM
+at 9.5 um, the range runs from 2.867 GHz (ff_hot, band 111 at 1.2 V) to 3.584 GHz (ss_hot,
+band 000 at 0.3 V), so both ends keep more than 2 % (schematic, `tune` bench). A scratch run at
+the fs_hot crossing, from a header written by hand rather than by signoff, gave 3.529 GHz at
+the top and 2.582 GHz at the bottom. The fixed MIM is only 0.38 pF a side, so it cannot take
+back the 0.7 pF a side that the first drawn core put on the tank nets.
+
+Tank capacitance per side at tt, small signal (`caps` bench, schematic):
+
+| budget line | pF |
+|---|---|
+| total, band 000 at 0.3 V | 1.758 |
+| total, band 111 at 1.2 V | 3.139 |
+| cross-coupled gates through Cc | 0.582 |
+| fixed MIM | 0.383 |
+| varactor at 0.3 V | 0.358 |
+| bank with every switch off | 0.210 |
+| floor-plan wire load | 0.062 |
+| buffer input, inductor shunt | 0.026, 0.021 |

@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim report layout layout-picture test unit signoff pending clean
+.PHONY: all deps tools sim report crossings layout extract layout-picture test unit signoff pending clean
 
 all: sim
 
@@ -25,15 +25,43 @@ sim: deps tools
 	$(PYTHON) scripts/plot_top.py $(TOP_RUN) doc/top_tt.png
 
 # first-cut design report: operating point at every corner, capacitance budget and start-up parts
+# These benches probe and alter devices inside the core, which extraction renumbers, so they
+# always simulate the schematic.
 report: deps tools
-	@for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/nesvo.toml oppoint --corner $$corner; done
-	@signoff sim signoff/nesvo.toml caps --corner tt
-	@for corner in tt ss_cold ss_hot; do signoff sim signoff/nesvo.toml parts --corner $$corner; done
+	@for corner in tt ss_cold ss_hot ff_hot; do signoff sim signoff/nesvo.toml oppoint --corner $$corner --schematic; done
+	@signoff sim signoff/nesvo.toml caps --corner tt --schematic
+	@for corner in tt ss_cold ss_hot; do signoff sim signoff/nesvo.toml parts --corner $$corner --schematic; done
+
+# short benches at the crossings of the specification's ranges, outside CI
+# Narrow a run with CROSSING_BENCHES and CROSSING_CORNERS; every run is tried, and any failure
+# fails the target at the end.
+CROSSINGS := crossings/nesvo_crossings.toml
+CROSSING_BENCHES ?= tune gm startup buffer bias stress
+CROSSING_CORNERS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
+crossings: deps tools
+	@test -n "$(CROSSING_CORNERS)" || { echo "no corners in $(CROSSINGS)"; exit 1; }
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$$bench-$$corner.log; \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner -j 1 --out build/crossings/$$bench-$$corner \
+	      >$$log 2>&1 || status=1; \
+	    cat $$log; \
+	    ! grep -q "exited with\|gave no value\|ngspice: Error" $$log || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 # drawn core, and its picture for the docs
 PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/nesvo_core.py --out build/layout/nesvo_core.gds
+
+# Magic's extraction of the drawn core, its fingers combined into devices for simulation
+extract: layout
+	signoff extract layout/nesvo_core_extract.toml nesvo_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core.spice build/extracted/nesvo_core_merged.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png
@@ -56,7 +84,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
-test: unit layout signoff
+test: unit extract signoff
 
 clean:
 	rm -rf build

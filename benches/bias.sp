@@ -9,10 +9,9 @@ ikick xdut.outn xdut.outp pulse(0 5m 100p 10p 10p 90p 1)
 
 * load on PW
 * In the load run the 1 MOhm draws about 1 uA, the well_current limit, all the time, and the
-* well run leaves it out. The step adds 10 uA out of
-* PW with a 100 ps edge, about what the Colpitts sources pull through their junction and channel
-* capacitance over the nanosecond after EN rises (60 fC), and it takes the follower from 25 to
-* 15 uA.
+* well run leaves it out. The step then draws 10 uA more with a 100 ps edge, which takes the
+* follower from about 25 to 15 uA and moves PW by about 40 mV, more than the 11 mV that the
+* Colpitts sources pull off PW when EN rises (startup bench, tt).
 iload xdut.pw 0 pulse(0 {load} 10n 100p 100p 1 2)
 rload xdut.pw 0 {standing}
 

@@ -1,4 +1,4 @@
-"""NESVO core layout: the pairs in deep n-well, the tail mirror and the tank, drawn from shapes."""
+"""NESVO core layout: the tail mirror, the bit drivers, and the pairs in deep n-well with the tank around them, drawn from shapes."""
 import argparse
 from contextlib import contextmanager
 from pathlib import Path
@@ -29,7 +29,7 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 9.5
+CFIX_SIDE = 6.5
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 CBANK_SIDE = 9.0
 SW_W, SW_NF = 5.0, 12
@@ -663,7 +663,7 @@ def draw_core(d, router, y):
 
     # coupling capacitors, each on the side of the tank node that drives it
     y = top + 3.0
-    for sign, side, mine, other in sides:
+    for sign, _, _, _ in sides:
         plate = tank_mim(d, sign, y, CC_SIDE)
         near = MIM_INNER + C1_SIDE + 3.0
         join(d, gate_pins[sign], *side_box(sign, near, near + 1.0), reach=[(plate[1], plate[1] + 1.0)])
@@ -714,17 +714,19 @@ def draw_core(d, router, y):
             x = sign * 9.0
             end = resistor(d, router, x, y + 1.0, RBANK_W, RBANK_L, nodes[sign], f"bias{bit}", side)
             tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
-            plate = tank_mim(d, sign, mim_y, CBANK_SIDE)
-            # Magic wants 1.34 um from a capm to any met3 that does not surround it
+            tank_mim(d, sign, mim_y, CBANK_SIDE)
+            # The node trunk keeps 1.35 um from the capm, because Magic's capm.11 reads any met3
+            # nearer than 1.34 um that is not the plate's own surround.
             x1, x2 = side_box(sign, 11.9, MIM_INNER)
             d.box("met3", x1, mim_y + 1.0, x2, mim_y + 3.0)
             join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
         bus_top = mim_y + CBANK_SIDE
 
-        # the drivers' hold MIMs, outside the bank MIMs; their pins fall between the units' pins
-        if unit < 3:
-            mim(d, router, -DRIVER_MIM_X - CON_SIDE, y - 2.0, CON_SIDE, "vss", f"on{unit}", "L")
-            mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit}", "R")
+        # the drivers' hold MIMs, outside the bank MIMs from the second unit up, where their pins
+        # fall between the units' own
+        if 1 <= unit <= 3:
+            mim(d, router, -DRIVER_MIM_X - CON_SIDE, y - 2.0, CON_SIDE, "vss", f"on{unit - 1}", "L")
+            mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit - 1}", "R")
         y = end + 1.41 + 2.0
 
     # the buses and the labels of the local ports

@@ -16,8 +16,7 @@ names = ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)", "v
 data = measure.read_wrdata(run / "startup_pos.dat", names)
 other = measure.read_wrdata(run / "startup_neg.dat", names[:3])
 
-# Both polarities are printed first, so a void run still shows what it saw. A start that the
-# tank already holds before the kick voids the run, whichever polarity shows it.
+# Every figure but t90_ns is printed before the checks, so a void run still shows what it saw.
 times = []
 for label, record in (("pos", data), ("neg", other)):
     t = record["time"]
@@ -27,10 +26,6 @@ for label, record in (("pos", data), ("neg", other)):
     print(f"before_kick_{label}_uv = {1e6 * abs(vdiff[before]).max():.4g}")
     print(f"t90_{label}_ns = {1e9 * start:.3f}")
     times.append((label, start, t, vdiff))
-for label, start, t, vdiff in times:
-    measure.quiet_before(t, vdiff, ENABLE, KICK)
-_, worse = measure.worse_start([(label, start) for label, start, _, _ in times])
-print(f"t90_ns = {1e9 * worse:.3f}")
 
 # Bias at the kick, averaged over the 100 ps before it, against its settled value, the DC
 # operating point with EN high. The running core shifts the tail and PW by a few percent on
@@ -50,3 +45,9 @@ for name, label in (("tail", "tail"), ("v(xdut.vg)", "vg"), ("v(xdut.vgx)", "vgx
     print(f"{label}_running = {running:.5g}")
     print(f"{label}_error_pct = {100 * (at_kick - final) / final:.2f}")
 print(f"pw_en_low = {measure.mean_over(t, data['v(xdut.pw)'], *EN_LOW):.5g}")
+
+# A start that the tank already holds before the kick voids the run, whichever polarity shows it.
+for label, start, t, vdiff in times:
+    measure.quiet_before(t, vdiff, ENABLE, KICK)
+_, worse = measure.worse_start([(label, start) for label, start, _, _ in times])
+print(f"t90_ns = {1e9 * worse:.3f}")

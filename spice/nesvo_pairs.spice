@@ -23,16 +23,4 @@ xccn outp gn sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * gate bias from VGX
 xrgp gp vgx vss sky130_fd_pr__res_high_po w=0.35 l=12
 xrgn gn vgx vss sky130_fd_pr__res_high_po w=0.35 l=12
-
-* wire loads, estimated
-cwsp sp vss 15f
-cwsn sn vss 15f
-cwxp xp vss 15f
-cwxn xn vss 15f
-cwgp gp vss 10f
-cwgn gn vss 10f
-cwtail tail vss 20f
-cwvg vg vss 20f
-cwvgx vgx vss 10f
-
 .ends nesvo_pairs

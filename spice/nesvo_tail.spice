@@ -45,9 +45,4 @@ xcdrain en_b vbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * core tail, 84 units
 xmcore_c tail vcb core_mid vss sky130_fd_pr__nfet_01v8 w=672 l=0.15 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
 xmcore core_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=672 l=0.5 nf=168 ad=97.44 as=98.6 pd=720.7 ps=729.3
-
-* wire loads, estimated
-cwire_tail tail vss 60f
-cwire_vbn vbn vss 40f
-cwire_vcb vcb vss 40f
 .ends nesvo_tail

@@ -15,7 +15,7 @@ xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 $ 0.19 pF, puts 3.58 GHz at ss_hot and 2.87 GHz at ff_hot
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, centres the extracted range: about 3.49 GHz at ss_hot, 2.87 GHz at ff_hot
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver
@@ -30,13 +30,6 @@ xu2a outp outn on2 bias2 vss nesvo_bank_unit
 xu2b outp outn on2 bias2 vss nesvo_bank_unit
 xu2c outp outn on2 bias2 vss nesvo_bank_unit
 xu2d outp outn on2 bias2 vss nesvo_bank_unit
-
-* wire loads, estimated
-cwvp gvp vss 5f
-cwvn gvn vss 5f
-cwon2 on2 vss 10f
-cwbias2 bias2 vss 10f
-
 .ends nesvo_tank
 
 * switch gate and switch node bias for one bit
@@ -73,9 +66,4 @@ xsw np on nn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63
 * switch node bias
 xrbp np bias vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrbn nn bias vss sky130_fd_pr__res_high_po w=0.35 l=20
-
-* wire loads, estimated
-cwnp np vss 3f
-cwnn nn vss 3f
-
 .ends nesvo_bank_unit

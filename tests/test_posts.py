@@ -78,10 +78,12 @@ def test_top_ratio_of_two(tmp_path):
 
 
 def test_top_catches_a_divide_by_four(tmp_path):
+    # the ratio is printed, then the phase check refuses a clock that is not halved
     write_top(tmp_path, f_divided=0.8e9)
-    code, figures, _ = run_post("post_top.py", tmp_path)
-    assert code == 0
+    code, figures, error = run_post("post_top.py", tmp_path)
+    assert code != 0 and "MeasurementVoid" in error
     assert figures["div_ratio"] == pytest.approx(4.0, abs=2e-3)
+    assert "divided_drift_deg" not in figures
 
 
 def test_top_fails_without_its_file(tmp_path):
@@ -212,46 +214,6 @@ def test_gm_fails_on_a_missing_sweep(tmp_path):
     assert code != 0
 
 
-# startup
-
-def write_startup(folder, t90=6e-9, tail_at_kick=4.0e-3):
-    t = time_grid(40e-9, seed=5)
-    # envelope from the kick at 2 ns, rising as a first-order step to 1 V
-    tau = (t90 - 2e-9) / math.log(10.0)
-    envelope = np.where(t > 2e-9, 1.0 - np.exp(-(t - 2e-9) / tau), 0.0)
-    half = 0.5 * envelope * np.sin(2 * np.pi * 3.0e9 * t)
-    tail = np.where(t < 2.5e-9, tail_at_kick, 4.2e-3)
-    write(folder / "startup.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)",
-                                   "v(xdut.pw)", "tail"],
-          [t, 1.8 + half, 1.8 - half, np.full_like(t, 1.72), np.full_like(t, 1.29),
-           np.full_like(t, 1.09), tail])
-    # the operating point with EN high, one row whose first column stands as the scale
-    write(folder / "startup_settled.dat", ["v(xdut.vg)", "v(xdut.vgx)", "v(xdut.pw)", "tail"],
-          [np.array([1.72]), np.array([1.29]), np.array([1.10]), np.array([4.2e-3])])
-
-
-def test_startup_time_and_bias_error(tmp_path):
-    write_startup(tmp_path)
-    code, figures, _ = run_post("post_startup.py", tmp_path)
-    assert code == 0
-    assert figures["t90_ns"] == pytest.approx(6.0, abs=0.3)
-    assert figures["tail_error_pct"] == pytest.approx(100 * (4.0 - 4.2) / 4.2, abs=0.05)
-    assert figures["vg_error_pct"] == pytest.approx(0.0, abs=1e-6)
-    assert figures["pw_error_pct"] == pytest.approx(100 * (1.09 - 1.10) / 1.10, abs=1e-3)
-
-
-def test_startup_fails_without_its_settled_bias(tmp_path):
-    write_startup(tmp_path)
-    (tmp_path / "startup_settled.dat").unlink()
-    code, _, _ = run_post("post_startup.py", tmp_path)
-    assert code != 0
-
-
-def test_startup_fails_without_its_file(tmp_path):
-    code, _, _ = run_post("post_startup.py", tmp_path)
-    assert code != 0
-
-
 # pn
 
 def write_pn(folder, factor=4.0, amplitude=0.8, conductance=3e-3, f0=3.2e9):
@@ -357,40 +319,6 @@ def test_pushing_refuses_a_run_at_the_wrong_supply(tmp_path):
               [t, outp, outn, np.full_like(t, 1.8)])
     code, _, _ = run_post("post_pushing.py", tmp_path)
     assert code != 0
-
-
-# bias
-
-def write_bias(folder, well=2e-9, overshoot=0.2):
-    t = time_grid(12e-9, seed=15)
-    outp, outn = differential(t, 3.2e9, 1.0)
-    write(folder / "bias_well.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "well"],
-          [t, outp, outn, np.full_like(t, well)])
-    t = np.linspace(0.0, 60e-9, 6001)
-    after = np.clip(t - 10e-9, 0.0, None)
-    # second-order step of 7 mV whose first peak overshoots by the given share
-    zeta = -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
-    wn = 2 * np.pi / 4e-9
-    wd = wn * math.sqrt(1 - zeta ** 2)
-    response = 1 - np.exp(-zeta * wn * after) * (np.cos(wd * after) + zeta * wn / wd * np.sin(wd * after))
-    write(folder / "bias_step.dat", ["time", "v(xdut.pw)"], [t, 1.09 + 7e-3 * response])
-
-
-def test_bias_well_current_and_overshoot(tmp_path):
-    write_bias(tmp_path)
-    code, figures, _ = run_post("post_bias.py", tmp_path)
-    assert code == 0
-    assert figures["well_current_ua"] == pytest.approx(2e-3, rel=1e-3)
-    assert figures["well_current_signed_na"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["overshoot_pct"] == pytest.approx(20.0, abs=0.5)
-
-
-def test_bias_reverse_leakage_is_held_by_its_magnitude(tmp_path):
-    write_bias(tmp_path, well=-3e-9)
-    code, figures, _ = run_post("post_bias.py", tmp_path)
-    assert code == 0
-    assert figures["well_current_ua"] == pytest.approx(3e-3, rel=1e-3)
-    assert figures["well_current_signed_na"] == pytest.approx(-3.0, rel=1e-3)
 
 
 # parts

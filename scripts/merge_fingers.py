@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Combine the parallel MOS fingers of Magic's extracted netlist into one device each.
+
+Magic writes every finger as a device of its own, about a thousand for the core, and ngspice
+then takes 15 to 20 times as long on each transient. Fingers that share all four nets, the
+model and the length are one device: we add their widths, finger counts and junction areas and
+perimeters, and keep every other line (the wiring capacitors, resistors, MIMs) as it is.
+"""
+import re
+import sys
+from pathlib import Path
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    number = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return number * SCALE[suffix] if suffix else number
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_mos(fields):
+    """Instance name, nets (d, g, s, b), model and parameters of one MOS line, or None."""
+    if len(fields) < 6 or not fields[0][:1] in "xX" or not MOS.match(fields[5]):
+        return None
+    params = {}
+    for field in fields[6:]:
+        if "=" not in field:
+            raise NetlistError(f"{fields[0]}: parameter without a value: {field!r}")
+        key, text = field.split("=", 1)
+        params[key.lower()] = value(text)
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"{fields[0]}: no {key}")
+    return fields[0], fields[1:5], fields[5], params
+
+
+def merge(text):
+    """The merged netlist as text, with the device counts."""
+    lines = []
+    before = 0
+    after = 0
+    devices = {}
+    order = []
+    in_subckt = False
+    for line in joined_lines(text):
+        fields = line.split()
+        head = fields[0].lower() if fields else ""
+        if head == ".subckt":
+            in_subckt = True
+            devices = {}
+        elif head == ".ends":
+            in_subckt = False
+        mos = parse_mos(fields) if fields else None
+        if mos is None:
+            lines.append(line)
+            continue
+        if not in_subckt:
+            raise NetlistError(f"{fields[0]}: device outside a subcircuit")
+        before += 1
+        name, (drain, gate, source, bulk), model, params = mos
+        params = dict(params)
+        params.setdefault("nf", 1.0)
+        for item in SUMMED[1:]:
+            params.setdefault(item, 0.0)
+        if source < drain:
+            drain, source = source, drain
+            params["ad"], params["as"] = params["as"], params["ad"]
+            params["pd"], params["ps"] = params["ps"], params["pd"]
+        key = (drain, gate, source, bulk, model, round(params["l"], 6))
+        if key in devices:
+            for item in SUMMED + ("nf",):
+                devices[key][item] += params[item]
+            continue
+        after += 1
+        device = {"name": name, "nets": (drain, gate, source, bulk), "model": model, **params}
+        devices[key] = device
+        lines.append(device)
+    if before == 0:
+        raise NetlistError("no MOS devices found")
+    text_lines = []
+    for line in lines:
+        if isinstance(line, dict):
+            sizes = " ".join(f"{item}={line[item]:.6g}" for item in ("w", "l"))
+            areas = " ".join(f"{item}={line[item]:.6g}" for item in SUMMED[1:])
+            text_lines.append(f"{line['name']} {' '.join(line['nets'])} {line['model']} "
+                              f"{sizes} nf={int(round(line['nf']))} {areas}")
+        else:
+            text_lines.append(line)
+    return "\n".join(text_lines) + "\n", before, after
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    source = Path(argv[1])
+    if not source.is_file():
+        sys.exit(f"no extracted netlist at {source}")
+    try:
+        merged, before, after = merge(source.read_text())
+    except NetlistError as error:
+        sys.exit(f"{source}: {error}")
+    Path(argv[2]).write_text(merged)
+    print(f"{source}: {before} MOS fingers combined into {after} devices, written to {argv[2]}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,80 @@
+"""Tests of the finger merge applied to Magic's extraction of the core."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import merge_fingers  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "extracted_fingers.spice"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X") and "fet" in fields[5]:
+            found[fields[0]] = (fields[1:5], dict(field.split("=") for field in fields[6:]))
+    return found
+
+
+def test_parallel_fingers_become_one_device():
+    merged, before, after = merge_fingers.merge(CASE.read_text())
+    assert (before, after) == (5, 3)
+    found = devices(merged)
+    nets, params = found["X0"]
+    assert nets == ["outp", "vg", "tail", "vss"]
+    assert float(params["w"]) == pytest.approx(15)
+    assert int(params["nf"]) == 3
+    # X1 is drawn source first, so its junctions swap before they are added
+    assert float(params["ad"]) == pytest.approx(0.8 + 0.6 + 1500)
+    assert float(params["as"]) == pytest.approx(0.4 + 0.2 + 0)
+    assert float(params["pd"]) == pytest.approx(5 + 4 + 2500)
+    assert float(params["ps"]) == pytest.approx(3 + 1 + 0)
+
+
+def test_other_length_or_net_stays_apart():
+    found = devices(merge_fingers.merge(CASE.read_text())[0])
+    assert float(found["X3"][1]["l"]) == pytest.approx(0.5)
+    assert float(found["X3"][1]["w"]) == pytest.approx(5)
+    assert found["X4"][0][0] == "outn"
+    assert set(found) == {"X0", "X3", "X4"}
+
+
+def test_other_lines_are_kept():
+    merged = merge_fingers.merge(CASE.read_text())[0]
+    assert "C0 outp vss 12.5f" in merged
+    assert "X5 outp outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in merged
+    assert merged.splitlines()[1].startswith(".subckt core")
+
+
+def test_suffixes():
+    assert merge_fingers.value("2.98416k") == pytest.approx(2984.16)
+    assert merge_fingers.value("1meg") == pytest.approx(1e6)
+    assert merge_fingers.value("5") == 5
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.value("5x")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=5\n.ends\n",
+    ".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=5 l=abc\n.ends\n",
+    ".subckt a d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=5 l\n.ends\n",
+    ".subckt a d g s b\nC0 d b 1f\n.ends\n",
+    "+ w=5 l=0.15\n",
+    "",
+])
+def test_garbled_netlists_fail(text):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(text)
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "merge_fingers.py"),
+                             str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.spice").exists()

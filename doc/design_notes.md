@@ -132,27 +132,75 @@ design was not weakened to catch it.
 
 ## Drawn core
 
-The core is drawn by `layout/nesvo_core.py` (`make layout`) from klayout.db shapes. Each block
-is a stack of rows, and every net leaves its block as a met2 pin to a met3 trunk of its own at
-the left (P side) or right (N side) of the stack. Pins on one side never share a height, so
-the wiring is correct by construction, and nets used on both sides are joined by met4 straps
-under the stack. Figures below are from Magic's extraction of that layout against copies of
-the core's schematics without their estimated wire loads.
+The core is drawn by `layout/nesvo_core.py` (`make layout`) from klayout.db shapes. The tail
+mirror with its hold MIMs sits at the bottom, the bit drivers above it, and the pairs' deep
+n-well above those, with the whole tank stacked on top of the deep n-well. Quiet nets leave
+each block as met2 pins to a met3 trunk of their own at the left (P side) or right (N side)
+of the core. Pins on one side never share a height, so that wiring is correct by
+construction, and nets used on both sides are joined by met4 straps under the core. The swing
+nets never reach those trunks.
+
+OUTP runs on a 2 um met4 bus 15.5 um left of the axis and OUTN on its mirror. Every MIM with a
+top plate on a tank net (C1, Cc, the varactor couplers and the bank units) is placed with the
+inner edge of its capm under the bus of its side, and the top plate is contacted only by the
+via3 column under the bus. From the deep n-well up the stack is C1 with the VGX gate
+resistors, then Cc, then the varactor couplers with the fixed MIM between them, then the seven
+bank units. Each Cc sits on the side of the tank node that drives it (OUTP to GN on the left,
+OUTN to GP on the right), and its gate net crosses the axis inside the M1/M2 rows, whose gate
+tracks span both ends. The varactors and their gate resistors sit outside the couplers, each
+in its own n-well at VMID, and the drivers' hold MIMs sit outside the bank MIMs. The bottom
+plates meet their devices through short local met3 trunks beside the plates.
+
+| net | extracted wiring (fF) | largest parts (fF) |
+|---|---|---|
+| OUTP | 111 | VSS 22, SP 22, GVP 12, GN 11, OUTN 9, PW 8, bank nodes 20 (7 x 2.8) |
+| OUTN | 113 | VSS 25, SN 22, GVN 12, GP 10, OUTP 9, PW 8, bank nodes 20 |
+| GP, GN | 73, 79 | VSS 35 and 34, TAIL 13 and 17 |
+| GVP, GVN | 109, 109 | VSS 37, VMID 32, VTUNE 27 |
+| SP, SN | 43, 42 | own tank node 22 |
+
+These are Magic's extraction of the layout against copies of the core's schematics without
+their estimated wire loads (`signoff run` of that scratch configuration: DRC clean in both
+decks, LVS 101 devices and 22 ports matched, core 228,000 um2). With the narrow bus, the
+met3 to met4 overlap that Magic counts across a MIM (about 0.083 fF/um2) covers only the
+bus's footprint, so it adds 6 fF across each Cc and 7 fF across each varactor coupler. Most of
+the VSS part of GP, GN, GVP and GVN is the bottom plates of Cc and the couplers over the
+substrate.
+
+| gm bench, lowest band, ss_hot | schematic with estimated loads | extracted |
+|---|---|---|
+| f0 at 0.3 V, 1.2 V (GHz) | 2.652, 2.491 | 2.516, 2.382 |
+| ratio, no mismatch | 1.909 | 1.692 |
+| core_startup_margin, 30 samples, mean less 3 sigma | | 1.627 (ss_hot), 2.600 (ss_cold) |
+
+The extracted runs come from the scratch configuration's `signoff run` (the row) and
+`signoff sim ... gm --samples 0`. The schematic run is `signoff sim signoff/nesvo_core.toml
+gm --schematic --samples 0`. The frequency still falls 4.4 %, about 9 % more tank
+capacitance. Beside OUTP and OUTN, the Cc and varactor gate nets carry most of it, because
+the large series MIMs pass their wiring almost whole to the tank. Magic also gives the M3/M4
+drains twice the schematic's perimeter (205 against 105 um), because it counts the edge along
+the gate.
 
 **Listed schematic blocks put the row back on the schematic.** With the bias, buffer, inductor
 and divider listed as cells without a layout, signoff simulated the extracted core but judged
 `core_startup_margin` as a schematic figure. The core's configuration brings those blocks in
 through `[spice] include` instead, so only the core is a cell.
 
-**Routing costs the tank about 1 pF a side.** In the lowest band at ss_hot (gm bench, no
-mismatch) the extracted core runs at 2.36 GHz against 2.60 GHz for the schematic with its
-estimated loads, and the start-up ratio falls from 1.76 to 1.52. Extraction puts about 0.7 pF
-of wiring on each of OUTP and OUTN. The largest parts are the trunks to VSS (about 190 fF),
-OUTP to OUTN (90 fF), and about 0.083 fF/um2 of met3 to met4 overlap that Magic adds across
-every MIM, on top of the kit's own MIM value (about 120 fF across each Cc and 110 fF across
-each varactor coupler). Narrowing the tank trunks from 3 to 1.5 um gave back only 0.03 of
-ratio, and pulling the top plate 1 um inside the capm changed the MIM figure by 5 %, so the
-next floor plan must put the tank beside the pairs and shorten the tank trunks.
+**Side trunks cost the tank about 0.7 pF a side.** The first floor plan stacked tail, pairs
+and tank about 977 um high and took every net, OUTP and OUTN too, to a full-height met3
+trunk, and a met4 sheet covered every MIM's top plate. Extraction put about 0.7 pF of wiring
+on each tank node: trunks to VSS (about 190 fF), OUTP to OUTN (90 fF), and the met3 to met4
+overlap across the MIMs (about 120 fF across each Cc and 110 fF across each varactor
+coupler). In the lowest band at ss_hot the old tank ran at 2.36 GHz against 2.60 GHz on the
+schematic, and the row fell to 1.459. Narrower trunks and a top plate pulled inside the capm
+gave back almost nothing, which is why the tank nets now stay off the trunks altogether.
+
+**Magic keeps met3 1.34 um from a capm unless it surrounds it.** A local trunk placed 0.85 um
+from a bank MIM's capm and joined to its plate by a tab still failed capm.11, because the rule
+reads any met3 edge in that distance that is not the plate's own surround. The bank node
+trunks now sit 1.35 um from the capm, and the trunks that meet Cc and the couplers run
+straight into their plates. A via2 under the edge of a plate failed capm.8, so the varactor
+gate trunk runs beside the coupler's plate instead of under it.
 
 **Narrow devices have no room for tracks.** The 0.5 and 1 um bit-driver devices cannot carry
 met2 tracks across their diffusion, so their source and drain strips run down to tracks below
@@ -226,3 +274,87 @@ Tank capacitance per side at tt, small signal (`caps` bench, schematic):
 | bank with every switch off | 0.210 |
 | floor-plan wire load | 0.062 |
 | buffer input, inductor shunt | 0.026, 0.021 |
+
+## Body bias after the first cut
+
+The body-bias follower now takes its reference from a replica of M3 (one narrow finger at M3's
+current density, gate at VG, its own p-well on the follower output) fed from the IBIAS mirror,
+which stays on while EN is low. A res_high_po divider from VDD to the replica source sets the
+forward bias, and a copy of the follower at its own current density (xmlvl) takes one follower
+VSG off the divider tap, so PW sits above the replica source by the divider's share alone. The
+figures below are schematic, from the `oppoint`, `bias` and `startup` benches or trial runs of
+them.
+
+**pfet_01v8 has no room under the replica source.** The first level shift hung a pfet_01v8
+diode under the replica source. At ss_cold its VSG at 25 uA passed 1 V at L = 0.35 um, and the
+node under it fell to 0.08 V, which put its current sink in triode. The follower and its copy
+are now pfet_01v8_lvt at L = 1 um, and the divider sits above the copy instead of below it.
+
+**The follower and its copy see different drain voltages.** The follower's drain is at VSS and
+the copy is a diode, so at L = 0.35 um drain-induced barrier lowering left the follower 24 mV
+short of its copy at ff_hot. L = 1 um brings it to 19 mV at ff_hot and 5 mV at ss_cold.
+
+**A narrow replica runs a different threshold.** A 2.5 to 3 um replica finger sat 32 to 54 mV
+under SP at ff_hot, partly from a 15 % current error and partly from
+its narrow width. At 3.75 um (M3 over 27, 80 uA) it sits 15 to 23 mV under SP at every corner.
+
+**A current-set shift spreads with the res corner.** With the shift set by a 25 uA mirror into
+a res_high_po resistor, it read 0.41 V at ss_hot (res high) and 0.34 V at ff_hot (res low). The
+divider from VDD sets it by a resistor ratio instead, and its top leg carries VDD less VG plus
+VGS3, so the shift falls a little with temperature. It now reads 0.35 to 0.38 V at every corner.
+
+**The hot well current bounds the body bias from above.** The source junctions conduct at the
+peaks of the source swing, so at 100 C the mean well current rises about 2.5 times for every
+30 mV of running VBS. At ff_hot, where the swing is largest, 0.27 V of running VBS gave 0.97 uA
+against the 1 uA of well_current, and 0.25 V gives 0.57 uA. The running VBS (a cycle mean) sits
+0.06 to 0.08 V under the DC figure. It now reads 0.248 V at ff_hot and up to 0.286 V at ss_cold,
+and the project's row holds it to at least 0.2 V rather than 0.25 V.
+
+**Reading the well current from the strap.** PW is fed through one strap resistor, and the
+well current is the strap current less what charges the PW net's linear capacitance over whole
+tank cycles. PW can still drift by 1.4 mV in the last 3 ns of the run, which is 1 uA into
+2.25 pF, as much as the limit. The 1 MOhm load of the load-step run was first left on in the
+well run too, where it read as another 1 uA. At ss_hot the reading (0.485 uA) now agrees with
+the junction current of M3 and M4 probed in a trial run of the schematic (0.48 uA).
+
+**The tail cascode takes the headroom.** At ss_hot the forward bias lifts SP from 0.670 to
+0.700 V, and at ss_cold it drops 0.018 V, because VBS there was already 0.42 V. VGX moved from
+0.72 to 0.75 VDD, so TAIL rises 0.045 V at the slow corners. The tail cascode now sits 13 mV
+(ss_cold) and 8 mV (ss_hot) above its VDSAT instead of 24 mV short, and M1 keeps 0.27 V (ss_cold)
+and 0.23 V (ss_hot) above its own.
+
+**The halved-divider fault is smaller now.** With the top leg of the reference divider at half
+its length, PW rises 0.10 to 0.14 V, not 0.3 V, because a divider tap moves by at most about a
+sixth of the voltage across it when one leg halves. The running VBS then reads 0.33 to 0.38 V,
+inside the body-bias rows, and well_current catches it at 100 C (3.0 uA at ss, 4.9 uA at
+ff_hot).
+
+**A replica in the substrate is hardly seen.** A replica with its body at VSS instead of on its
+own p-well moved the running VBS at ff_hot only from 0.248 to 0.211 V, so it is no planted
+fault. A coupling capacitor landing on its own side of the tank takes the lowest-band start-up
+ratio at ss_hot to 0.14, but once the core is simulated from its extraction a slip in the
+pairs' netlist no longer reaches the simulation. The second planted fault is therefore the
+follower's gate wired to the divider tap: PW rises 0.37 V at ss_cold, where body_bias_max reads
+0.54 V, and 0.17 V at ff_hot, where the well junctions clamp it and carry 21 uA.
+
+## Start-up bench with EN cycled
+
+**The first high phase grew the divider's seed.** With EN high for 4 ns from the operating
+point, the few uV that the divider's .ic leaves on the tank grew to 180 mV, and 10 ns of EN low
+took that down to only 12 uV. The first high phase is now 1 ns and EN stays low for 13 ns.
+
+**The tank is seeded at EN.** Even with the divider unpowered, EN rising seeds 5 uV on the
+tank, which grows to 40 uV by the kick at tt. The seed comes from the bank switches, whose
+drain and source junctions differ (ad 8.7 against as 10.15 um2), so the switch nodes take
+different charge as the tank's common mode moves. With equal junctions a trial run left
+1.6 pV. The CML divider also runs free at about 9.5 GHz while the buffer is off, which puts
+5.7 uV across the tank; with equal switch junctions the tank still held 10.4 uV at the kick at
+tt. Until both are dealt with, the bench voids at tt (40.5 uV), ss_hot (12.0 uV) and ff_hot
+(28.9 uV), and passes at ss_cold (2.95 uV, t90 7.43 ns). The two kick polarities differ by at
+most 0.05 ns at every corner.
+
+**The tail is late after an EN cycle.** When EN falls, the compensation capacitor that feeds
+the cascode gates' charge back at the rising edge takes 116 mV off the cascode bias node at
+ss_cold, and the 25 uA branch restores it at under 1 mV/ns. After 13 ns of EN low the tail
+carries 64 % of its settled current at the kick at ss_cold and about 90 % at the other corners.
+PW is within 0.35 % of its settled value at the kick at every corner. The tail is still open.

@@ -31,6 +31,7 @@ CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
 CFIX_SIDE = 6.5
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
+BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
 SW_W, SW_NF = 5.0, 12
 INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.0
@@ -719,6 +720,9 @@ def draw_core(d, router, y):
             # nearer than 1.34 um that is not the plate's own surround.
             x1, x2 = side_box(sign, 11.9, MIM_INNER)
             d.box("met3", x1, mim_y + 1.0, x2, mim_y + 3.0)
+            # Units of one bit are alike, so LVS cannot tell them apart and their node nets would
+            # keep no schematic name. The labels give the extraction those names for the probes.
+            d.label("met3", f"xtank_{BANK_UNITS[unit]}_{nodes[sign][:2]}", (x1 + x2) / 2, mim_y + 2.0)
             join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
         bus_top = mim_y + CBANK_SIDE
 

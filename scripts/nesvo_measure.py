@@ -887,3 +887,39 @@ def phase_drift_deg(t, fast, slow, ratio=2, window=10e-9, min_edges=4):
     offset = offset - offset[0]
     offset = offset - np.round(offset)
     return float(360.0 * (offset.max() - offset.min()))
+
+
+# tank bias
+
+def supply_slope(supply, value):
+    """Least-squares slope of a bias voltage against the supply over a DC sweep, in V/V."""
+    supply, value = _series(supply, value, "supply", "value")
+    return float(np.polyfit(supply, value, 1)[0])
+
+
+def at_sweep_zero(sweep, value, tolerance=1e-9):
+    """The value at the sweep point where the swept offset is zero."""
+    sweep, value = _series(sweep, value, "sweep", "value")
+    index = int(np.argmin(np.abs(sweep)))
+    if abs(sweep[index]) > tolerance:
+        raise MeasurementError(f"the sweep has no point at zero (nearest {sweep[index]:.4g})")
+    return float(value[index])
+
+
+def junction_forward(t, anode, cathode, window):
+    """Forward bias of a junction over the last window: the largest and the mean of anode less cathode."""
+    t, anode = _series(t, anode, "t", "anode")
+    _, cathode = _series(t, cathode, "t", "cathode")
+    keep_t, keep_anode = _last_window(t, anode, window, "window")
+    bias = keep_anode - cathode[t >= keep_t[0]]
+    return {"max": float(bias.max()), "mean": float(_time_mean(keep_t, bias))}
+
+
+def flat_node(node, instance):
+    """The node as the flat extraction of instance names it: inner x1.n becomes x1_n."""
+    if not node.startswith(instance + "."):
+        return node
+    inner = node[len(instance) + 1:]
+    if not inner:
+        raise MeasurementError(f"empty node name under {instance}")
+    return f"{instance}.{inner.replace('.', '_')}"

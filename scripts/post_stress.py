@@ -25,7 +25,11 @@ def core_devices():
     name, nets, _ = found[0]
     ports = {port: top_ports.get(net, f"xdut.{net}")
              for port, net in zip(cells["nesvo_core"][0], nets)}
-    return measure.mos_terminals(cells, "nesvo_core", f"xdut.{name}", ports)
+    devices = measure.mos_terminals(cells, "nesvo_core", f"xdut.{name}", ports)
+
+    # the row is judged on the extracted core, whose inner nets have flat names
+    return {device: tuple(measure.flat_node(node, f"xdut.{name}") for node in terminals)
+            for device, terminals in devices.items()}
 
 
 def read_run(run, band, tuning, nodes):

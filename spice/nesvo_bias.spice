@@ -23,7 +23,7 @@ xmrsink rs vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=2 ad=2.03 as=4.06 p
 * The top leg carries VDD-VG+VGS3 less the shift, so the shift falls as VGS3 does with
 * temperature, which keeps the hot well current down.
 xrfg1 vdd ref vss sky130_fd_pr__res_high_po w=1.41 l=46 $ top leg, 10.7k
-xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=55 $ bottom leg, 12.8k, 0.55 of the divider
+xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=33 $ bottom leg, 7.9k, 0.42 of the divider
 * xmlvl copies the follower at its current density, so fg sits one follower VSG under ref.
 xmlvl ref fg fg ref sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 xmfsink fg vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12.5 uA

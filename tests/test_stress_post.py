@@ -15,10 +15,10 @@ import nesvo_measure as nm  # noqa: E402
 
 RUNS = [(band, tuning) for band in (0, 7) for tuning in ("0.3", "1.2")]
 GROUPS = {"ports": lambda node: not node.startswith("xdut.xcore."),
-          "pairs": lambda node: node.startswith("xdut.xcore.xpairs."),
-          "tail": lambda node: node.startswith("xdut.xcore.xtail."),
-          "tank": lambda node: node.startswith("xdut.xcore.xtank.") and ".xu" not in node,
-          "bank": lambda node: node.startswith("xdut.xcore.xtank.xu")}
+          "pairs": lambda node: node.startswith("xdut.xcore.xpairs_"),
+          "tail": lambda node: node.startswith("xdut.xcore.xtail_"),
+          "tank": lambda node: node.startswith("xdut.xcore.xtank_") and "_xu" not in node,
+          "bank": lambda node: node.startswith("xdut.xcore.xtank_xu")}
 
 
 def core_nodes():
@@ -30,6 +30,8 @@ def core_nodes():
     name, nets, _ = [instance for instance in cells["nesvo"][1] if instance[2] == "nesvo_core"][0]
     ports = {port: top.get(net, f"xdut.{net}") for port, net in zip(cells["nesvo_core"][0], nets)}
     devices = nm.mos_terminals(cells, "nesvo_core", f"xdut.{name}", ports)
+    devices = {device: tuple(nm.flat_node(node, f"xdut.{name}") for node in terminals)
+               for device, terminals in devices.items()}
     return devices, sorted({node for terminals in devices.values() for node in terminals} - {"0"})
 
 
@@ -74,7 +76,7 @@ def test_stress_finds_the_tank_swing(tmp_path):
 
 
 def test_stress_names_the_device_of_a_pushed_node(tmp_path):
-    write_runs(tmp_path, peak_node="xdut.xcore.xtank.xu2c.np", peak=2.6)
+    write_runs(tmp_path, peak_node="xdut.xcore.xtank_xu2c_np", peak=2.6)
     code, figures, output = run_post(tmp_path)
     assert code == 0, output
     assert figures["max_device_v"] == pytest.approx(2.6, abs=2e-3)
@@ -82,7 +84,7 @@ def test_stress_names_the_device_of_a_pushed_node(tmp_path):
 
 
 def test_stress_fails_on_a_node_left_out(tmp_path):
-    write_runs(tmp_path, leave_out="xdut.xcore.xtank.bias1")
+    write_runs(tmp_path, leave_out="xdut.xcore.xtank_bias1")
     code, figures, output = run_post(tmp_path)
     assert code != 0 and "max_device_v" not in figures
     assert "bias1" in output
@@ -93,3 +95,11 @@ def test_stress_fails_without_a_run(tmp_path):
     (tmp_path / "stress_7_1.2_tail.dat").unlink()
     code, figures, _ = run_post(tmp_path)
     assert code != 0 and "max_device_v" not in figures
+
+
+def test_flat_node_names_inner_nets_as_the_extraction_does():
+    assert nm.flat_node("xdut.xcore.xtank.xu0.np", "xdut.xcore") == "xdut.xcore.xtank_xu0_np"
+    assert nm.flat_node("xdut.xcore.xpairs.gp", "xdut.xcore") == "xdut.xcore.xpairs_gp"
+    assert nm.flat_node("xdut.outp", "xdut.xcore") == "xdut.outp"
+    with pytest.raises(nm.MeasurementError):
+        nm.flat_node("xdut.xcore.", "xdut.xcore")

@@ -301,21 +301,26 @@ its narrow width. At 3.75 um (M3 over 27, 80 uA) it sits 15 to 23 mV under SP at
 **A current-set shift spreads with the res corner.** With the shift set by a 25 uA mirror into
 a res_high_po resistor, it read 0.41 V at ss_hot (res high) and 0.34 V at ff_hot (res low). The
 divider from VDD sets it by a resistor ratio instead, and its top leg carries VDD less VG plus
-VGS3, so the shift falls a little with temperature. It now reads 0.35 to 0.38 V at every corner.
+VGS3, so the shift falls a little with temperature.
 
 **The hot well current bounds the body bias from above.** The source junctions conduct at the
 peaks of the source swing, so at 100 C the mean well current rises about 2.5 times for every
-30 mV of running VBS. At ff_hot, where the swing is largest, 0.27 V of running VBS gave 0.97 uA
-against the 1 uA of well_current, and 0.25 V gives 0.57 uA. The running VBS (a cycle mean) sits
-0.06 to 0.08 V under the DC figure. It now reads 0.248 V at ff_hot and up to 0.286 V at ss_cold,
-and the project's row holds it to at least 0.2 V rather than 0.25 V.
+30 mV of running VBS. On the schematic core at ff_hot, where the swing is largest, 0.27 V of
+running VBS gave 0.97 uA against the 1 uA of well_current, and 0.25 V gave 0.57 uA. The running
+VBS (a cycle mean) sits 0.06 to 0.08 V under the DC figure. The extracted core's Colpitts
+sources carry 16.5 um2 and 102.6 um of junction against the schematic's 14.5 um2 and 52.3 um,
+and at the same running VBS its well current read 1.0 to 1.8 uA at 100 C. The divider's bottom
+leg went from 55 to 33 um, which puts the running VBS of the extracted core at 0.209 V (ff_hot)
+to 0.245 V (ss_cold) and the well current at 0.57 uA (ff_hot). The project's row holds the
+running VBS to at least 0.2 V, not 0.25 V, and at ff_hot that leaves 9 mV. A smaller source
+perimeter in the drawn pairs is what would widen this window.
 
 **Reading the well current from the strap.** PW is fed through one strap resistor, and the
 well current is the strap current less what charges the PW net's linear capacitance over whole
 tank cycles. PW can still drift by 1.4 mV in the last 3 ns of the run, which is 1 uA into
 2.25 pF, as much as the limit. The 1 MOhm load of the load-step run was first left on in the
-well run too, where it read as another 1 uA. At ss_hot the reading (0.485 uA) now agrees with
-the junction current of M3 and M4 probed in a trial run of the schematic (0.48 uA).
+well run too, where it read as another 1 uA. At ss_hot the reading (0.485 uA) agreed with the
+junction current of M3 and M4 probed in a trial run of the schematic (0.48 uA).
 
 **The tail cascode takes the headroom.** At ss_hot the forward bias lifts SP from 0.670 to
 0.700 V, and at ss_cold it drops 0.018 V, because VBS there was already 0.42 V. VGX moved from
@@ -324,18 +329,18 @@ the junction current of M3 and M4 probed in a trial run of the schematic (0.48 u
 and 0.23 V (ss_hot) above its own.
 
 **The halved-divider fault is smaller now.** With the top leg of the reference divider at half
-its length, PW rises 0.10 to 0.14 V, not 0.3 V, because a divider tap moves by at most about a
-sixth of the voltage across it when one leg halves. The running VBS then reads 0.33 to 0.38 V,
-inside the body-bias rows, and well_current catches it at 100 C (3.0 uA at ss, 4.9 uA at
-ff_hot).
+its length, PW rises 0.10 to 0.15 V, not 0.3 V, because a divider tap moves by at most about a
+sixth of the voltage across it when one leg halves. The running VBS then stays inside the
+body-bias rows (0.30 V at ff_hot on the extracted core), and well_current catches it at 100 C
+(5.5 uA at ff_hot).
 
 **A replica in the substrate is hardly seen.** A replica with its body at VSS instead of on its
 own p-well moved the running VBS at ff_hot only from 0.248 to 0.211 V, so it is no planted
 fault. A coupling capacitor landing on its own side of the tank takes the lowest-band start-up
 ratio at ss_hot to 0.14, but once the core is simulated from its extraction a slip in the
 pairs' netlist no longer reaches the simulation. The second planted fault is therefore the
-follower's gate wired to the divider tap: PW rises 0.37 V at ss_cold, where body_bias_max reads
-0.54 V, and 0.17 V at ff_hot, where the well junctions clamp it and carry 21 uA.
+follower's gate wired to the divider tap: PW rises 0.41 V at ss_cold on the extracted core,
+where body_bias_max reads 0.55 V.
 
 ## Start-up bench with EN cycled
 

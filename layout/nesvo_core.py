@@ -132,20 +132,25 @@ class Drawing:
 MOS_PITCH_EXTRA = 0.33        # contact 0.17 and 0.08 to the gate on each side
 STRIP_EDGE = 0.145            # island edge to the first contact centre
 BAR = 0.45                    # gate contact bar height
+AXIS_GAP = 2.0                # between the halves of a mirrored row, room for the track crossovers
 
 
-def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6):
+def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror=None):
     """Islands of fingers side by side from x0, diffusion from y0 to y0 + w, gates contacted above.
 
     islands: (strips, gates) per island, nets of the nf + 1 source/drain strips and of the nf gates.
     tracks and gate_tracks: net -> (y1, y2) of the met2 tracks across the row and above it.
+    mirror: pairs of nets whose tracks trade heights right of the axis, so that the row's right
+    half is the mirror image of its left half.
     Returns the x extent of the diffusion and the top of the gate contacts.
     """
+    right_tracks = {net: tracks[(mirror or {}).get(net, net)] for net in tracks}
+    right_gates = {net: gate_tracks[(mirror or {}).get(net, net)] for net in gate_tracks}
     pitch = l + MOS_PITCH_EXTRA
     implant = "nsdm" if kind == "n" else "psdm"
     bar_bottom = y0 + w + 0.28
     x = x0
-    for strips, gates in islands:
+    for island, (strips, gates) in enumerate(islands):
         nf = len(gates)
         right = x + 2 * STRIP_EDGE + nf * pitch
         d.box("diff", x, y0, right, y0 + w)
@@ -160,7 +165,7 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6):
                 d.box("licon", centre - 0.085, y, centre + 0.085, y + 0.17)
                 d.box("mcon", centre - 0.085, y, centre + 0.085, y + 0.17)
             d.box("li", centre - 0.085, first - 0.08, centre + 0.085, first + (count - 1) * 0.36 + 0.25)
-            y1, y2 = tracks[net]
+            y1, y2 = (right_tracks if centre > 0 else tracks)[net]
             d.box("met1", centre - 0.13, min(first - 0.06, y1), centre + 0.13, first + (count - 1) * 0.36 + 0.23)
             vias = int((y2 - y1 - 0.17 - 0.15) / 0.32) + 1
             bottom = (y1 + y2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
@@ -179,9 +184,9 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6):
                 end += 1
             left = x + STRIP_EDGE + 0.165 + index * pitch
             right_gate = x + STRIP_EDGE + 0.165 + end * pitch + l
-            gate_contact(d, left, right_gate, bar_bottom, gate_tracks[gates[index]])
+            gate_contact(d, left, right_gate, bar_bottom, (right_gates if left > 0 else gate_tracks)[gates[index]])
             index = end + 1
-        x = right + gap
+        x = right + (AXIS_GAP if mirror and island == len(islands) // 2 - 1 else gap)
     d.box(implant, x0 - 0.125, y0 - 0.125, x - gap + 0.125, y0 + w + 0.125)
     return x0, x - gap, bar_bottom + BAR
 
@@ -365,6 +370,11 @@ class Router:
         return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - 2.0
 
 
+# The cross-coupled rows are mirror images about the axis, M1's tracks on the right where M2's
+# are on the left, so that GP and GN (and XP and XN) meet every common-mode net alike.
+TAIL_MIRROR = {}
+
+
 def units(pattern, a, b, dummy):
     """Two-finger units (drain, gate, source, gate, drain) in a centroid order, dummies at both ends."""
     nets = {"A": a, "B": b, "D": dummy}
@@ -384,13 +394,16 @@ def island_width(nf, l):
     return 2 * STRIP_EDGE + nf * (l + MOS_PITCH_EXTRA)
 
 
-def row_width(islands, l, gap=0.6):
-    return sum(island_width(len(gates), l) for _, gates in islands) + gap * (len(islands) - 1)
+def row_width(islands, l, gap=0.6, mirror=None):
+    width = sum(island_width(len(gates), l) for _, gates in islands) + gap * (len(islands) - 1)
+    return width + (AXIS_GAP - gap if mirror else 0.0)
 
 
-def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span):
-    """A centred row with its tracks drawn to +-half_span and led out; returns the row's top."""
-    x0 = -row_width(islands, l) / 2
+def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span, mirror=None):
+    """A centred row with its tracks drawn to +-half_span and led out; returns the row's top.
+    mirror: pairs of nets on neighbouring tracks that trade heights at the axis (see mos_row)."""
+    mirror = mirror or {}
+    x0 = -row_width(islands, l, mirror=mirror) / 2
     if w >= 3.0:
         space = (w - 0.8 - len(track_nets) * track_width) / max(1, len(track_nets) - 1)
         tracks = stack_tracks(y + 0.4, track_nets, track_width, space)
@@ -399,13 +412,35 @@ def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, tr
         tracks = stack_tracks(y, track_nets, track_width, 0.45)
         y = max(b for _, b in tracks.values()) + 0.6
     gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 0.45)
-    mos_row(d, x0, y, w, l, kind, islands, tracks, gates)
+    mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror)
     spans = list(tracks.items()) + list(gates.items())
     for net, (a, b) in spans:
-        d.box("met2", -half_span, a, half_span, b)
+        if net not in mirror:
+            d.box("met2", -half_span, a, half_span, b)
+    for net, (a, b) in spans:
+        if net in mirror and (a, b) < (tracks | gates)[mirror[net]]:
+            crossover(d, net, mirror[net], (a, b), (tracks | gates)[mirror[net]], half_span)
+    for net, (a, b) in spans:
         for side in exits[net]:
+            if side == "R" and net in mirror:
+                a, b = (tracks | gates)[mirror[net]]
             router.pin(net, side, -half_span if side == "L" else half_span, a, b)
     return max(b for _, b in gates.values()), spans
+
+
+def crossover(d, lower, upper, low, high, half_span):
+    """Two neighbouring met2 tracks that trade heights at the axis: the lower net steps up over
+    a met3 bridge, the upper one steps down in met2 under it."""
+    jog, clear, landing = 0.15, 0.3, 0.8
+    d.box("met2", -half_span, low[0], -jog - clear, low[1])
+    d.box("met2", jog + clear, high[0], half_span, high[1])
+    d.box("met2", -half_span, high[0], jog, high[1])
+    d.box("met2", -jog, low[0], jog, high[1])
+    d.box("met2", -jog, low[0], half_span, low[1])
+    edge = jog + clear + landing
+    d.box("met3", -edge, low[0], edge, high[1])
+    d.cuts("via2", -edge, low[0], -jog - clear, low[1])
+    d.cuts("via2", jog + clear, high[0], edge, high[1])
 
 
 def tie_ring(d, x1, x2, tracks, net):
@@ -422,7 +457,7 @@ def draw_pairs(d, router, y):
     tail_rows = [units(pattern, ("xp", "gp", "tail"), ("xn", "gn", "tail"), ("tail", "tail", "tail"))
                  for pattern in M12_PATTERNS]
     colpitts = units(M34_PATTERN, ("outp", "vg", "sp"), ("outn", "vg", "sn"), ("pw", "pw", "pw"))
-    widest = max(row_width(row, M12_L) for row in tail_rows + [colpitts])
+    widest = max([row_width(row, M12_L, mirror=TAIL_MIRROR) for row in tail_rows] + [row_width(colpitts, M34_L)])
     ring_x = widest / 2 + 1.0
     dnw_x = ring_x + 0.41 + 0.6 + 1.03
     half_span = dnw_x + 0.4 + 1.0
@@ -436,7 +471,7 @@ def draw_pairs(d, router, y):
     tracks = []
     for islands in tail_rows:
         top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
-                              ["gp", "tail", "gn"], exits, 2.0, half_span)
+                              ["gp", "tail", "gn"], exits, 2.0, half_span, mirror=TAIL_MIRROR)
         tracks += found
         row_y = top + 1.5
     ring_top = row_y - 1.5 + 0.8
@@ -461,9 +496,12 @@ def draw_pairs(d, router, y):
 
     # the ring at VDD, through the n-well strip's height
     vdd = (strip[0] + 0.3, strip[1] - 0.3)
-    d.via("met1", "met2", -dnw_x + 0.235 - 0.41, vdd[0], -dnw_x + 0.235, vdd[1])
-    d.box("met2", -half_span, vdd[0], -dnw_x + 0.235, vdd[1])
-    router.pin("vdd", "L", -half_span, *vdd)
+    for sign, side in ((-1, "L"), (1, "R")):
+        x1, x2 = side_box(sign, dnw_x - 0.235, dnw_x - 0.235 + 0.41)
+        d.via("met1", "met2", x1, vdd[0], x2, vdd[1])
+        d.box("met2", *side_box(sign, dnw_x - 0.235, half_span), vdd[0], vdd[1])
+        router.pin("vdd", side, sign * half_span, *vdd)
+        break
     return dnw_top
 
 
@@ -755,7 +793,9 @@ def main():
         y = draw_tail(d, router, 0.0) + 6.0
         y = draw_drivers(d, router, y) + 6.0
         draw_core(d, router, y)
+        # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
+        edge = max(-bbox.left, bbox.right)
         router.route(bbox.left, bbox.right, ORDER, WIDTHS, PORTS["core"] - LOCAL)
         d.layout.write(args.out)
         return

@@ -40,8 +40,9 @@ or listed in `signoff/pending`.
 ## Results
 
 The full run waits for the final tank, so no crossing is recorded yet. The target was checked
-with the one case below (schematic, the working tree on top of commit 9b14574, not yet
-committed).
+with the one case below (schematic core, the working tree on top of commit 9b14574, before the
+body-bias divider's bottom leg went from 55 to 33 um, so these figures are not the current
+design's).
 
 | bench | corner | figures |
 |---|---|---|

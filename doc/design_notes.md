@@ -323,10 +323,11 @@ well run too, where it read as another 1 uA. At ss_hot the reading (0.485 uA) ag
 junction current of M3 and M4 probed in a trial run of the schematic (0.48 uA).
 
 **The tail cascode takes the headroom.** At ss_hot the forward bias lifts SP from 0.670 to
-0.700 V, and at ss_cold it drops 0.018 V, because VBS there was already 0.42 V. VGX moved from
-0.72 to 0.75 VDD, so TAIL rises 0.045 V at the slow corners. The tail cascode now sits 13 mV
-(ss_cold) and 8 mV (ss_hot) above its VDSAT instead of 24 mV short, and M1 keeps 0.27 V (ss_cold)
-and 0.23 V (ss_hot) above its own.
+0.687 V, and at ss_cold it drops SP by 0.033 V, because VBS there was already 0.42 V in the first
+cut (`oppoint`, schematic). VGX moved from 0.72 to 0.75 VDD, so TAIL rises 0.045 V at the slow
+corners. The tail cascode now sits 12 mV (ss_cold) and 8 mV (ss_hot) above its VDSAT instead of
+24 mV short, which is more than the body bias bought: M1 keeps 0.26 V (ss_cold) and 0.21 V
+(ss_hot) above its own VDSAT, against 0.34 and 0.24 V in the first cut.
 
 **The halved-divider fault is smaller now.** With the top leg of the reference divider at half
 its length, PW rises 0.10 to 0.15 V, not 0.3 V, because a divider tap moves by at most about a
@@ -363,3 +364,73 @@ the cascode gates' charge back at the rising edge takes 116 mV off the cascode b
 ss_cold, and the 25 uA branch restores it at under 1 mV/ns. After 13 ns of EN low the tail
 carries 64 % of its settled current at the kick at ss_cold and about 90 % at the other corners.
 PW is within 0.35 % of its settled value at the kick at every corner. The tail is still open.
+
+## Tank bias
+
+VMID now comes from a diode-connected pfet_01v8 (w 100, l 2) fed from VDD through a
+res_high_po, and VLO is a resistive tap of VMID followed by an RC low-pass to VSS. The long
+channel puts the PFET's threshold near 1 V, so one device sets VMID at about 1.1 V, and at the
+diode's current (12 to 35 uA over the corners) its small-signal resistance is about a tenth of
+the feed resistor. VMID therefore moves about 0.1 V per volt of supply where the old divider
+moved 0.55 V. There is no feedback loop and the feed resistor always supplies current, so
+the circuit has no start-up state to escape.
+
+| figure (`tankbias` bench, VTUNE 1.2 V) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| VMID (V) | 1.117 | 1.120 | 0.982 | 1.032 |
+| VLO (V) | 0.085 | 0.085 | 0.075 | 0.078 |
+| VMID slope against VDD (V/V) | 0.106 | 0.160 | 0.138 | 0.099 |
+| worst diffusion to n-well forward bias (V) | 0.107 | 0.104 | 0.233 | 0.187 |
+| the same with the old divider (V) | 0.232 | 0.394 | 0.301 | 0.144 |
+
+The junction figure is the largest value of VTUNE less VMID over the last 3 ns of a running
+transient in bands 000 and 111. The old divider's row comes from the same bench with the old
+netlist swapped in by a scratch script. All of these runs use the extracted core. The slope is
+larger at the slow corners because the sweep takes the supply down to 1.4 V, where the feed
+resistor has little headroom.
+
+**Pushing came from both taps.** A scratch run of the `pushing` bench with ideal sources in
+place of the tank bias (schematic, before the range was recentred) read 32.5 MHz/V with VMID
+and VLO held fixed. The same run gave the sensitivities at band 011 and 0.75 V: 87 MHz/V
+per volt of VMID, through the varactor's body effect and the off bank nodes, and 274 MHz/V per
+volt of VLO, which acts on the varactor gate one for one against VTUNE. VLO must therefore be
+stiffer than VMID, and deriving it from VMID at about 0.076 gives it 0.008 V/V.
+
+| `pushing` at tt (MHz/V) | old divider | PFET reference |
+|---|---|---|
+| schematic, commit 0b3cb6d | 98.36 | 43.37 (scratch run, same tree) |
+| schematic, current tank | 114.0 (scratch run) | 48.17 |
+| extracted core | 87.0 (scratch run) | 35.65 |
+
+**The divider's noise modulated the tank.** Because of the 274 MHz/V on VLO, the thermal
+noise of a plain resistive tap becomes FM. Taking `.noise` of the tank bias alone at tt and
+multiplying by the two sensitivities gives about -112 dBc/Hz at 1 MHz for the old divider and
+-108 dBc/Hz for a first PFET version whose VLO tap had 29 kOhm behind it. A 250 kOhm series
+resistor and six 30 by 30 um MIMs now put a pole near 60 kHz on VLO, and the same estimate is
+-122 dBc/Hz, with VMID's share (6.7 nV/rtHz) now the larger one. The `pn` bench's Leeson figure
+does not include this path, so it stays an estimate. At 100 kHz, inside the PLL's loop, VLO
+is noisier than before (31 against 12 nV/rtHz).
+
+**The PFET reference costs split margin at ss_cold.** The divider put VMID at 0.83 V at
+ss_cold, and the PFET puts it at 1.12 V, which moves the varactor's middle up by about 0.1 V
+in the corner where it already sits highest. The worst split fell from 1.68 to 1.40 (ss_cold,
+band 111, extracted core). Lowering VLO from 0.105 to 0.085 V at tt took back about 0.1 of
+that. VLO still keeps the on switches' channel at least 74 mV above VSS.
+
+**A fully reversed junction was not chosen.** Keeping VMID at or above 1.2 V at ss_hot would put
+it near 1.35 V at ss_cold, where a scratch run with VMID at an ideal 1.2 V already took the
+split to 1.22 on the earlier tank. The feed resistor would also keep only 0.15 V at a 1.5 V
+supply. The worst forward bias is now 0.233 V at ss_hot, well short of the 0.394 V that the
+old divider reached at ss_cold, and the well carries about 85 nA there.
+
+**VLO settles slowly.** The low-pass's time constant is about 3 us. VLO therefore needs about
+15 us after power-up, and when a bank bit changes, its driver's bias node swaps
+between VMID and VLO and disturbs VLO by a charge share. Neither has been simulated, and the
+band search must allow for both.
+
+Other rows with the new tank bias, extracted core: range 2.863 GHz (ff_hot) to 3.511 GHz
+(ss_hot) with no gap and no sign change (`tune`), device_voltage 1.958 V (ff_hot, `stress`),
+startup_margin 1.725 at ss_hot and 2.755 at ss_cold (`gm`, 30 samples), phase_noise
+-119.55 dBc/Hz at tt and -115.77 dBc/Hz at ss_hot (`pn`). With the current tank the schematic
+misses range_low at ff_hot (3.010 GHz, with a 10 MHz gap), and the old divider misses it by
+the same amount (3.013 GHz), because the fixed MIM is now sized for the extracted core.

@@ -1,6 +1,7 @@
 # NESVO: simulation, tests and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
@@ -18,6 +19,7 @@ tools:
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON_EXE)"; exit 1; }
 
 # main job: the whole circuit at tt, with a plot of its outputs
 sim: deps tools
@@ -36,7 +38,7 @@ report: deps tools
 # Narrow a run with CROSSING_BENCHES and CROSSING_CORNERS; every run is tried, and any failure
 # fails the target at the end.
 CROSSINGS := crossings/nesvo_crossings.toml
-CROSSING_BENCHES ?= tune gm startup buffer bias stress
+CROSSING_BENCHES ?= tune gm startup buffer bias stress tankbias
 CROSSING_CORNERS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(c['name'] for c in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
 crossings: deps tools
 	@test -n "$(CROSSING_CORNERS)" || { echo "no corners in $(CROSSINGS)"; exit 1; }
@@ -54,7 +56,6 @@ crossings: deps tools
 	exit $$status
 
 # drawn core, and its picture for the docs
-PYTHON_EXE ?= python3
 layout:
 	$(PYTHON_EXE) layout/nesvo_core.py --out build/layout/nesvo_core.gds
 

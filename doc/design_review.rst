@@ -140,3 +140,126 @@ nothing simulated at the time.
        each time-out and at each search start, with synchronised release.
      - Stop-and-restart sequence in the logic bench: not built yet; the rule stands in
        ``signoff/pending`` (``band_search``).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read netlist by netlist and re-simulated in scratch copies, including
+the crossings of the specification's ranges, a device-voltage bench and the tuning curve at six
+points. Its findings C1 to C9 went into the design before the core was drawn, and a later
+reading of those fixes (F1 to F4) corrected some of them. The figures below are from the CI run
+(``bash .ci/run`` on a clean clone of commit @CICOMMIT@), on the extracted core with every other
+block on its schematic, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - C1
+     - Start-up margin with a real coil: a fixed 2 Ohm ignores met5's temperature coefficient and
+       res corner, and at ss_hot with the res corner high the ratio falls from 2.18 to about 1.58.
+     - serious
+     - The coil's series resistance is the kit's ``res_generic_m5`` (10 um wide, 724.55 um long
+       per nH, Q = 10 at 3.2 GHz at 27 C and typical metal). The tank inductance rose from 1 to
+       1.18 nH, the bank switches widened from 32 to 60 um and the fixed MIM shrank.
+     - ``gm`` bench, ``startup_margin`` and the core's ``core_startup_margin`` at ss_cold and
+       ss_hot with 30 samples: @GM_SSHOT@ at ss_hot, mean less 3 sigma (aim 1.8, not reached
+       on the extracted core). The bench prints the coil resistance of each run
+       (``coil_ohm``). ``parts`` in ``make report`` (schematic).
+   * - C2
+     - Oxide stress in the bank: an off switch at VDD carries the tank swing, 2.50 V gate to
+       drain at ff_hot.
+     - serious
+     - One driver per bit. Off switch nodes sit at VMID (about 1.0 to 1.1 V) and an on switch's
+       channel at VLO (about 0.08 V), from ``nesvo_tankbias``. The driver's gate and bias nodes
+       carry MIMs to VSS against the tank's even harmonic.
+     - ``stress`` bench, project row ``device_voltage`` (at most 2.0 V) at every corner:
+       @STRESS@ V worst (ff_hot).
+   * - C3
+     - The tuning gain reverses below 0.4 V (the varactor accumulates on the swing), and bands
+       change too little below 0.75 V.
+     - serious
+     - Varactor diffusions at VTUNE, n-well at VMID above the gate's peak, gate at VLO, L of
+       0.15 um so the change centres near 0.75 V, W 680 um for a span well over 1.6 steps.
+     - ``tune`` at six tuning points in every band, project rows ``tuning_sign`` (0 sign
+       changes) and ``tuning_split`` (at least 1): @SPLIT@ worst (ss_cold).
+   * - C4
+     - Range after extraction: wiring on the tank nets lowers the top band below 3.4 GHz.
+     - serious
+     - A floor-plan estimate of 60 fF a side until the layout existed. The drawn floor plan keeps
+       OUTP and OUTN on short met4 buses (about 112 fF of wiring each), and the fixed MIM was
+       then cut from 9.5 to 6.5 um to recentre on the extraction.
+     - ``tune`` on the extracted core: @FMAX@ GHz at the top (ss_hot) and @FMIN@ GHz at the
+       bottom (ff_hot), at least 2 % inside the range at every corner. The fs_hot crossing is in
+       ``doc/crossings.md``.
+   * - C5
+     - Start-up without its stimulus: the tank already holds 6 to 19 uV before the kick, and
+       t90 passes with the kick removed.
+     - serious
+     - The startup run is void above 10 uV across the tank between enable and the kick, or when
+       the two kick polarities differ by more than 0.5 ns; the worse polarity is printed.
+     - ``tests/test_posts_bias.py`` (a seeded start voids). On the extracted core every corner
+       is void: the enable edge seeds the tank through the layout's remaining asymmetry and the
+       core grows it to 83 uV to 5 mV by the kick. ``startup_time`` is pending.
+   * - C6
+     - The core could not be drawn as netlisted: M3/M4 at ten fingers have no centroid, ideal
+       junction capacitors sat in the drawn cell, and the well current probed devices inside it.
+     - serious
+     - M3/M4 at eight fingers (ABBA BAAB). Well-junction estimates moved to the top level. The
+       well current is read from the strap resistor in ``nesvo_bias``. Report benches that probe
+       the core run with ``--schematic``.
+     - ``signoff/nesvo_core.toml``: DRC clean, LVS match, extraction. ``bias`` bench on the
+       extracted core.
+   * - C7
+     - Body bias not forward at ff_hot (-0.23 V at DC), and the divider fault is not caught.
+     - serious
+     - The follower's reference is a replica of M3 at its current density, fed from the
+       always-on bias. VGX rose to 0.75 VDD to give the tail cascode its headroom.
+     - ``bias`` bench, project rows ``body_bias_min`` and ``body_bias_max``: @VBSMIN@ to
+       @VBSMAX@ V. The window is 0.2 to 0.45 V rather than 0.25 V at the bottom, because the
+       extracted Colpitts sources have twice the schematic's perimeter and ``well_current``
+       (0.56 uA at ff_hot) bounds VBS at 100 C. Faults ``fbb_divider_halved`` (caught by
+       ``well_current``) and ``follower_gate_on_ref`` (caught by ``body_bias_max``).
+   * - C8
+     - ``bias_stability`` could not fail: a 20 mV supply step into a matched divider.
+     - minor
+     - A 10 uA load step at PW through the follower; the supply step stays as a second figure.
+     - ``bias`` bench: @OVERSHOOT@ % worst (ss_hot), supply step printed as
+       ``supply_overshoot_pct``.
+   * - C9
+     - The coupling-inductor mode's conductance and the divided clock gated nothing.
+     - minor
+     - Project rows on both.
+     - ``lc_mode_conductance`` (at least 0 mS, @LCMODE@ mS worst) and ``divided_phase``
+       (at most 10 degrees, @DRIFT@ worst) at every corner.
+   * - F1
+     - With the n-well at VTUNE, keeping the gate's peak under the well needs a gate bias below
+       VSS, and a smaller gate swing leaves the bands apart.
+     - serious
+     - n-well at VMID, a fixed potential from a long-channel PMOS reference, diffusions at
+       VTUNE, gate at VLO.
+     - ``tune`` rows as in C3; ``tankbias`` bench, project row ``varactor_junction`` (the
+       diffusions at VTUNE = 1.2 V stay at most 0.3 V forward of the well): @JUNCTION@ V worst.
+   * - F2
+     - A follower referred to the Colpitts source floats up while EN is low and leaves PW
+       0.15 to 0.45 V high at the kick.
+     - serious
+     - Replica reference on the always-on bias.
+     - ``startup`` bench cycles EN (high, low for 60 ns, high) and prints PW at the kick against
+       its settled value: within 1.3 %.
+   * - F3
+     - An on switch's channel dips below VSS, and static inverters see the full supply.
+     - serious
+     - On channels held at VLO, the row's bound is 2.0 V.
+     - ``device_voltage`` as in C2.
+   * - F4
+     - A span of 1.21 steps leaves only about 37 % of a step on the short side at the slow
+       corners once the middle drifts with temperature.
+     - serious
+     - Varactor W 680 um, span well over 1.6 steps in every band.
+     - ``tuning_split`` as in C3.

@@ -30,6 +30,7 @@ VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
 CFIX_SIDE = 6.5
+FIX_BALANCE, BALANCE_HALF_W = 1.0, 2.5  # OUTP plates beside the fixed MIM, height set by extraction
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
@@ -132,6 +133,7 @@ class Drawing:
 MOS_PITCH_EXTRA = 0.33        # contact 0.17 and 0.08 to the gate on each side
 STRIP_EDGE = 0.145            # island edge to the first contact centre
 BAR = 0.45                    # gate contact bar height
+SPLIT_GAP = 2.5               # half the opening of a split track
 AXIS_GAP = 2.0                # between the halves of a mirrored row, room for the track crossovers
 
 
@@ -370,9 +372,11 @@ class Router:
         return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - 2.0
 
 
-# The cross-coupled rows are mirror images about the axis, M1's tracks on the right where M2's
-# are on the left, so that GP and GN (and XP and XN) meet every common-mode net alike.
-TAIL_MIRROR = {}
+# The pairs' rows are mirror images about the axis, M1's tracks on the right where M2's are on
+# the left, so that both halves meet every common-mode net alike. An EN edge steps TAIL, VG, PW
+# and the supplies together, and any difference seeds the tank before the start-up kick.
+TAIL_MIRROR = {"xp": "xn", "xn": "xp", "gp": "gn", "gn": "gp"}
+COLPITTS_MIRROR = {"outp": "outn", "outn": "outp", "sp": "sn", "sn": "sp"}
 
 
 def units(pattern, a, b, dummy):
@@ -399,9 +403,11 @@ def row_width(islands, l, gap=0.6, mirror=None):
     return width + (AXIS_GAP - gap if mirror else 0.0)
 
 
-def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span, mirror=None):
+def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span, mirror=None,
+             flip=(), split=()):
     """A centred row with its tracks drawn to +-half_span and led out; returns the row's top.
-    mirror: pairs of nets on neighbouring tracks that trade heights at the axis (see mos_row)."""
+    mirror: pairs of nets on neighbouring tracks that trade heights at the axis (see mos_row).
+    flip: nets whose crossovers are drawn mirrored. split: tracks left open over the crossovers."""
     mirror = mirror or {}
     x0 = -row_width(islands, l, mirror=mirror) / 2
     if w >= 3.0:
@@ -411,15 +417,19 @@ def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, tr
         # narrow devices: the tracks run below the diffusion
         tracks = stack_tracks(y, track_nets, track_width, 0.45)
         y = max(b for _, b in tracks.values()) + 0.6
-    gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 0.45)
+    # gate tracks that cross over need room for the hop between them
+    gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 1.0 if mirror else 0.45)
     mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror)
     spans = list(tracks.items()) + list(gates.items())
     for net, (a, b) in spans:
-        if net not in mirror:
+        if net in split:
+            d.box("met2", -half_span, a, -SPLIT_GAP, b)
+            d.box("met2", SPLIT_GAP, a, half_span, b)
+        elif net not in mirror:
             d.box("met2", -half_span, a, half_span, b)
     for net, (a, b) in spans:
         if net in mirror and (a, b) < (tracks | gates)[mirror[net]]:
-            crossover(d, net, mirror[net], (a, b), (tracks | gates)[mirror[net]], half_span)
+            crossover(d, (a, b), (tracks | gates)[mirror[net]], half_span, net in flip)
     for net, (a, b) in spans:
         for side in exits[net]:
             if side == "R" and net in mirror:
@@ -428,19 +438,24 @@ def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, tr
     return max(b for _, b in gates.values()), spans
 
 
-def crossover(d, lower, upper, low, high, half_span):
-    """Two neighbouring met2 tracks that trade heights at the axis: the lower net steps up over
-    a met3 bridge, the upper one steps down in met2 under it."""
-    jog, clear, landing = 0.15, 0.3, 0.8
-    d.box("met2", -half_span, low[0], -jog - clear, low[1])
-    d.box("met2", jog + clear, high[0], half_span, high[1])
-    d.box("met2", -half_span, high[0], jog, high[1])
+def crossover(d, low, high, half_span, flip=False):
+    """Two neighbouring met2 tracks that trade heights at the axis. One net steps across in met2,
+    the other rises into the gap between the tracks on either side and hops over it in met3; the
+    hop is kept small because it is the one part that is not mirrored. flip draws the mirror
+    image, where the hop belongs to the other net."""
+    s = -1 if flip else 1
+    jog, inner, outer = 0.15, 0.45, 0.85
+    d.box("met2", s * -half_span, high[0], s * jog, high[1])
     d.box("met2", -jog, low[0], jog, high[1])
-    d.box("met2", -jog, low[0], half_span, low[1])
-    edge = jog + clear + landing
-    d.box("met3", -edge, low[0], edge, high[1])
-    d.cuts("via2", -edge, low[0], -jog - clear, low[1])
-    d.cuts("via2", jog + clear, high[0], edge, high[1])
+    d.box("met2", s * -jog, low[0], s * half_span, low[1])
+    d.box("met2", s * -half_span, low[0], s * -inner, low[1])
+    d.box("met2", s * -outer, low[0], s * -inner, high[0] - 0.2)
+    d.box("met2", s * inner, high[0], s * half_span, high[1])
+    d.box("met2", s * inner, low[1] + 0.2, s * outer, high[1])
+    hop = (low[1] + 0.2, high[0] - 0.2)
+    d.box("met3", -outer, hop[0], outer, hop[1])
+    d.cuts("via2", -outer, hop[0], -inner, hop[1])
+    d.cuts("via2", inner, hop[0], outer, hop[1])
 
 
 def tie_ring(d, x1, x2, tracks, net):
@@ -457,21 +472,24 @@ def draw_pairs(d, router, y):
     tail_rows = [units(pattern, ("xp", "gp", "tail"), ("xn", "gn", "tail"), ("tail", "tail", "tail"))
                  for pattern in M12_PATTERNS]
     colpitts = units(M34_PATTERN, ("outp", "vg", "sp"), ("outn", "vg", "sn"), ("pw", "pw", "pw"))
-    widest = max([row_width(row, M12_L, mirror=TAIL_MIRROR) for row in tail_rows] + [row_width(colpitts, M34_L)])
+    widest = max([row_width(row, M12_L, mirror=TAIL_MIRROR) for row in tail_rows]
+                 + [row_width(colpitts, M34_L, mirror=COLPITTS_MIRROR)])
     ring_x = widest / 2 + 1.0
     dnw_x = ring_x + 0.41 + 0.6 + 1.03
     half_span = dnw_x + 0.4 + 1.0
-    exits = {"xp": "L", "gn": "L", "xn": "R", "gp": "R", "tail": "L", "outp": "L", "sp": "L", "outn": "R",
-             "sn": "R", "vg": "L", "pw": "L"}
+    exits = {"xp": "L", "gn": "L", "xn": "R", "gp": "R", "tail": "LR", "outp": "L", "sp": "L", "outn": "R",
+             "sn": "R", "vg": "LR", "pw": "LR"}
 
     # cross-coupled pair in the TAIL well
     dnw_bottom = y
     ring_bottom = dnw_bottom + 1.03 + 0.6 + 0.41
     row_y = ring_bottom + 1.2
     tracks = []
-    for islands in tail_rows:
+    # the second row's crossovers are the mirror image of the first's, which evens out their hops
+    for index, islands in enumerate(tail_rows):
         top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
-                              ["gp", "tail", "gn"], exits, 2.0, half_span, mirror=TAIL_MIRROR)
+                              ["tail", "gp", "gn"], exits, 2.0, half_span, mirror=TAIL_MIRROR,
+                              flip=set(TAIL_MIRROR) if index % 2 else ())
         tracks += found
         row_y = top + 1.5
     ring_top = row_y - 1.5 + 0.8
@@ -485,9 +503,11 @@ def draw_pairs(d, router, y):
     # Colpitts pair in the PW well
     ring_bottom = strip[1] + 0.6 + 0.41
     row_y = ring_bottom + 1.2
-    # the tank nets take the outer tracks, as far apart as the row allows
-    top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["outp", "sp", "pw", "sn", "outn"],
-                          ["vg", "pw"], exits, 1.7, half_span)
+    # PW reaches its track from the ring on both sides, so the track stops short of the crossovers
+    # on either side of it, which would otherwise meet it unequally
+    top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["outp", "outn", "pw", "sp", "sn"],
+                          ["vg", "pw"], exits, 1.7, half_span, mirror=COLPITTS_MIRROR, split={"pw"},
+                          flip={"sp", "sn"})
     ring_top = top + 0.8
     tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
     tie_ring(d, -ring_x, ring_x, found, "pw")
@@ -499,9 +519,9 @@ def draw_pairs(d, router, y):
     for sign, side in ((-1, "L"), (1, "R")):
         x1, x2 = side_box(sign, dnw_x - 0.235, dnw_x - 0.235 + 0.41)
         d.via("met1", "met2", x1, vdd[0], x2, vdd[1])
-        d.box("met2", *side_box(sign, dnw_x - 0.235, half_span), vdd[0], vdd[1])
+        x1, x2 = side_box(sign, dnw_x - 0.235, half_span)
+        d.box("met2", x1, vdd[0], x2, vdd[1])
         router.pin("vdd", side, sign * half_span, *vdd)
-        break
     return dnw_top
 
 
@@ -512,17 +532,19 @@ def fingers(nf, drain, gate, source):
 
 def draw_group(d, router, y, kind, rows, exits, well="vdd"):
     """Rows stacked from y inside one tap ring: n rows in the substrate (ring at VSS), p rows in an
-    n-well (ring at VDD). rows: (w, l, islands, track nets, gate nets, track width). Returns the top."""
+    n-well (ring at VDD). rows: (w, l, islands, track nets, gate nets, track width[, mirror]).
+    Returns the top."""
     ring_net = "vss" if kind == "n" else well
-    widest = max(row_width(row[2], row[1]) for row in rows)
+    widest = max(row_width(row[2], row[1], mirror=row[6] if len(row) > 6 else None) for row in rows)
     ring_x = widest / 2 + 1.0
     half_span = ring_x + 0.41 + 2.0
     ring_bottom = y + 0.41 + (0.4 if kind == "p" else 0.0)
     row_y = ring_bottom + 1.2
     spans = []
     tap_kind = "p" if kind == "n" else "n"
-    for index, (w, l, islands, track_nets, gate_nets, width) in enumerate(rows):
-        top, found = draw_row(d, router, row_y, w, l, kind, islands, track_nets, gate_nets, exits, width, half_span)
+    for index, (w, l, islands, track_nets, gate_nets, width, *mirror) in enumerate(rows):
+        top, found = draw_row(d, router, row_y, w, l, kind, islands, track_nets, gate_nets, exits, width, half_span,
+                              mirror=mirror[0] if mirror else None)
         spans += found
         row_y = top + 1.5
         if index < len(rows) - 1:
@@ -738,15 +760,29 @@ def draw_core(d, router, y):
     d.box("met4", -BUS_X, middle - 1.0, -half + 2.0, middle + 1.0)
     d.cuts("via3", half + 0.9, middle - 1.0, half + 2.5, middle + 1.0)
     d.box("met4", half + 0.9, middle - 1.0, BUS_X, middle + 1.0)
+
+    # OUTN's bottom plate faces the substrate and OUTP's top plate does not. Two bare met3 plates
+    # on OUTP, on the axis above and below the MIM, give OUTP the same capacitance to VSS, so that
+    # a step on VSS does not reach the tank differentially. They keep the 1.34 um that capm.11
+    # asks from the capm and join the OUTP strap by a met4 column over the top plate.
+    reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
+    for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
+        d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
+        d.cuts("via3", -1.25, y1, 1.25, y2)
+    d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
     y = max(column_top, y + CVAR_SIDE + 0.2) + 3.0
 
     # bank units: switch on the axis, node resistors beside it, MIMs under the buses
     exits = {"vss": "LR"}
     for unit, bit in enumerate(BANK_BITS):
         nodes = {-1: f"np{unit}", 1: f"nn{unit}"}
-        exits.update({nodes[-1]: "L", nodes[1]: "R", f"on{bit}": "L"})
-        rows = [(SW_W, 0.15, [fingers(SW_NF, nodes[-1], f"on{bit}", nodes[1])], [nodes[-1], nodes[1], "vss"],
-                 [f"on{bit}"], 0.8)]
+        exits.update({nodes[-1]: "L", nodes[1]: "R", f"on{bit}": "LR"})
+        # the switch in two mirrored halves, drain and source traded, so both nodes carry the same
+        # diffusion and meet VSS and the bit's gate net alike
+        halves = [fingers(SW_NF // 2, nodes[-1], f"on{bit}", nodes[1]),
+                  fingers(SW_NF // 2, nodes[1], f"on{bit}", nodes[-1])]
+        rows = [(SW_W, 0.15, halves, [nodes[-1], nodes[1], "vss"], [f"on{bit}"], 0.8,
+                 {nodes[-1]: nodes[1], nodes[1]: nodes[-1]})]
         draw_group(d, router, y + 6.0, "n", rows, exits)
         mim_y = y + 8.0
         for sign, side, _, _ in sides:
@@ -796,7 +832,7 @@ def main():
         # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
         edge = max(-bbox.left, bbox.right)
-        router.route(bbox.left, bbox.right, ORDER, WIDTHS, PORTS["core"] - LOCAL)
+        router.route(-edge, edge, ORDER, WIDTHS, PORTS["core"] - LOCAL)
         d.layout.write(args.out)
         return
     if args.test:

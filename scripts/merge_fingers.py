@@ -74,6 +74,7 @@ def merge(text):
             devices = {}
         elif head == ".ends":
             in_subckt = False
+            share_junctions(devices.values())
         mos = parse_mos(fields) if fields else None
         if mos is None:
             lines.append(line)
@@ -111,6 +112,29 @@ def merge(text):
         else:
             text_lines.append(line)
     return "\n".join(text_lines) + "\n", before, after
+
+
+def share_junctions(devices):
+    """Even out the junctions of twins: merged devices alike in model, size, drain, source and
+    bulk that differ only in their gate, such as the two varactor arrays on VTUNE.
+
+    Magic puts a node's whole junction on one finger, so one twin gets it all and the other
+    none. With the kit's body resistor network (rbodymod 1) that difference reaches the gates,
+    and a common-mode step on the pair becomes a differential one.
+    """
+    groups = {}
+    for device in devices:
+        drain, _, source, bulk = device["nets"]
+        key = (drain, source, bulk, device["model"], round(device["l"], 6), round(device["w"], 6),
+               round(device["nf"]))
+        groups.setdefault(key, []).append(device)
+    for twins in groups.values():
+        if len(twins) < 2:
+            continue
+        for item in SUMMED[1:]:
+            share = sum(device[item] for device in twins) / len(twins)
+            for device in twins:
+                device[item] = share
 
 
 def main(argv):

@@ -6,10 +6,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import nesvo_measure as measure
 
-ENABLE = 14e-9
-KICK = 16e-9
+ENABLE = 61e-9
+KICK = 63e-9
 FINAL = 3e-9
-EN_LOW = (12e-9, 14e-9)
+EN_LOW = (59e-9, 61e-9)
 
 run = measure.run_folder()
 names = ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)", "v(xdut.pw)", "tail"]

@@ -61,7 +61,10 @@ xcp outp np sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ bank step of about 0.15 pF a si
 xcn outn nn sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * switch, wide for the lowest band's start-up at ss_hot, where all seven are on
-xsw np on nn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* Two halves with drain and source traded, drawn mirrored, so NP and NN carry equal junctions and
+* a common-mode step reaches both alike.
+xswp np on nn vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xswn nn on np vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * switch node bias
 xrbp np bias vss sky130_fd_pr__res_high_po w=0.35 l=20

@@ -78,3 +78,30 @@ def test_missing_file_fails(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
+
+
+TWINS = ROOT / "tests" / "cases" / "extracted_twins.spice"
+
+
+def test_twins_share_the_lumped_junction():
+    merged, before, after = merge_fingers.merge(TWINS.read_text())
+    assert (before, after) == (6, 4)
+    found = devices(merged)
+    for name in ("X0", "X2"):
+        params = found[name][1]
+        assert float(params["w"]) == pytest.approx(10)
+        assert float(params["ad"]) + float(params["as"]) == pytest.approx((4 * 0.8 + 460) / 2)
+        assert float(params["pd"]) + float(params["ps"]) == pytest.approx((4 * 5 + 2984) / 2)
+
+
+def test_twins_share_whichever_holds_the_lump():
+    text = TWINS.read_text().replace("gvn", "tmp").replace("gvp", "gvn").replace("tmp", "gvp")
+    found = devices(merge_fingers.merge(text)[0])
+    assert float(found["X0"][1]["as"]) == pytest.approx(float(found["X2"][1]["as"]))
+    assert float(found["X0"][1]["as"]) + float(found["X0"][1]["ad"]) == pytest.approx((4 * 0.8 + 460) / 2)
+
+
+def test_other_bulk_or_width_keeps_its_junction():
+    found = devices(merge_fingers.merge(TWINS.read_text())[0])
+    assert float(found["X4"][1]["as"]) + float(found["X4"][1]["ad"]) == pytest.approx(40.8)
+    assert float(found["X5"][1]["as"]) + float(found["X5"][1]["ad"]) == pytest.approx(20.8)

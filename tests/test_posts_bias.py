@@ -89,7 +89,7 @@ def test_bias_fails_on_a_garbled_well_file(tmp_path):
 
 # startup
 
-def kicked_start(t, t90, kick=16e-9, seed=0.0, enable=14e-9):
+def kicked_start(t, t90, kick=63e-9, seed=0.0, enable=61e-9):
     # envelope from the kick, a first-order step to 1 V that reaches 90% t90 after enable,
     # plus whatever the tank already held at enable
     tau = (t90 - (kick - enable)) / math.log(10.0)
@@ -100,10 +100,10 @@ def kicked_start(t, t90, kick=16e-9, seed=0.0, enable=14e-9):
 
 
 def write_startup(folder, t90=(7.0e-9, 7.2e-9), seed=0.0, pw_at_kick=1.30):
-    t = time_grid(40e-9, seed=5)
+    t = time_grid(87e-9, seed=5)
     outp, outn = kicked_start(t, t90[0], seed=seed)
-    pw = np.where(t < 16e-9, pw_at_kick, 1.31)
-    tail = np.where(t < 16.5e-9, 4.0e-3, 4.2e-3)
+    pw = np.where(t < 63e-9, pw_at_kick, 1.31)
+    tail = np.where(t < 63.5e-9, 4.0e-3, 4.2e-3)
     write(folder / "startup_pos.dat", ["time", "v(xdut.outp)", "v(xdut.outn)", "v(xdut.vg)", "v(xdut.vgx)",
                                        "v(xdut.pw)", "tail"],
           [t, outp, outn, np.full_like(t, 1.72), np.full_like(t, 1.35), pw, tail])

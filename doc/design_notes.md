@@ -1,7 +1,9 @@
 # NESVO design notes
 
-Each note is a failure met while building the first cut, with its cause and the fix. Figures
-are from the schematic and name the bench that showed them.
+Each note is a failure met while building the design, with its cause and the fix. The first
+sections come from the first cut, on the schematic. The later ones come from the repairs after
+its review and from the drawn core, and say whether a figure is schematic or extracted. Each
+figure names the bench that showed it.
 
 ## Core and tank
 
@@ -123,12 +125,12 @@ is read over 10 ns, so a wrong ratio is printed and fails its row.
 
 ## Planted faults
 
-**The divider fault of the plan is not caught.** Halving the top leg of the follower's gate
-divider raises PW by about 0.3 V. At ss_hot and 100 C the well current rises from 0.0009 uA to
-0.047 uA, still under the 1 uA of ``well_current``, because the kit's source junctions leak
-about a thousand times less than the plan's estimate. The fault stays in the configuration as
-a listed miss until a guard that this slip can fail is chosen. No limit was changed and the
-design was not weakened to catch it.
+**The divider fault of the plan was not caught on the first cut.** Halving the top leg of the
+follower's gate divider raised PW by about 0.3 V, and at ss_hot and 100 C the well current rose
+only from 0.0009 uA to 0.047 uA, under the 1 uA of ``well_current``. The fault now lives in the
+replica's reference divider (see "Body bias after the first cut"), where it is caught by
+``well_current`` on the extracted core. No limit was changed and the design was not weakened
+to catch it.
 
 ## Drawn core
 
@@ -151,17 +153,53 @@ tracks span both ends. The varactors and their gate resistors sit outside the co
 in its own n-well at VMID, and the drivers' hold MIMs sit outside the bank MIMs. The bottom
 plates meet their devices through short local met3 trunks beside the plates.
 
+The two halves are mirror images about the axis, as seen from every common-mode net. In the
+M1/M2 and M3/M4 rows the P and N tracks trade heights at the axis, so the left half has XP
+below XN and GP below GN and the right half the reverse. The crossover sits in a 2 um gap
+between the middle units, where one net steps across in met2 and the other hops over it in a
+small met3 piece. The hop is the one part that is not mirrored, so it is kept to about
+1.7 x 0.4 um, and the second M1/M2 row draws its crossovers mirrored. TAIL, VG, PW and the
+bit's on net leave on both sides, and the deep n-well ring is tied to VDD on both sides. The PW
+track in the M3/M4 row stops 2.5 um short of the axis on each side, because the crossovers
+above and below it would otherwise meet it unequally. Each bank switch is drawn as two
+mirrored halves of six fingers, one with its drain on NP and one with its drain on NN
+(`nesvo_bank_unit`), so both nodes carry seven strips. The fixed MIM's OUTN bottom plate faces
+the substrate, so two small OUTP met3 plates on the axis above and below it give OUTP the
+same capacitance to VSS. Their height (`FIX_BALANCE`) was set from the extraction. The side
+trunks are placed at equal distances from the axis.
+
+Mirrored nets against the same third net, P side against N side, from Magic's extraction
+(`make extract`, fF):
+
+| nets | against | first cut P, N | mirrored P, N |
+|---|---|---|---|
+| XP, XN | TAIL | 58.97, 50.35 | 60.17, 60.17 |
+| XP, XN | VSS | 11.42, 16.09 | 11.2, 11.2 |
+| XP, XN | VGX | 0.00, 0.98 | 0.00, 0.00 |
+| XP, XN | opposite gate | 0.80, 3.20 | 0.87, 0.87 |
+| GP, GN | TAIL | 13.24, 20.17 | 15.73, 15.72 |
+| GP, GN | VDD | 0.84, 1.94 | 1.81, 1.82 |
+| GP, GN | PW | 0.01, 0.78 | 0.76, 0.77 |
+| SP, SN | PW | 5.84, 4.72 | 4.66, 4.66 |
+| OUTP, OUTN | VG | 1.50, 2.35 | 1.53, 1.51 |
+| OUTP, OUTN | VSS | 22.37, 23.91 | 23.80, 23.77 |
+| bank NP, NN | VSS | 8.73, 10.09 | 9.86, 9.80 |
+| bank NP, NN | bit's on net | 2.43, 0.97 | 2.43, 2.41 |
+
+Every other mirrored pair of nets, and every pair against the common mode of another pair (XP
+and XN against GP plus GN, for example), is now within 0.03 fF. The bank nodes against VSS are
+the largest remainder at 0.06 fF.
+
 | net | extracted wiring (fF) | largest parts (fF) |
 |---|---|---|
-| OUTP | 111 | VSS 22, SP 22, GVP 12, GN 11, OUTN 9, PW 8, bank nodes 20 (7 x 2.8) |
-| OUTN | 113 | VSS 25, SN 22, GVN 12, GP 10, OUTP 9, PW 8, bank nodes 20 |
-| GP, GN | 73, 79 | VSS 35 and 34, TAIL 13 and 17 |
+| OUTP, OUTN | 116, 116 | VSS 24, own source 21, other tank node 13, own GV 12, opposite gate 10.5, PW 9, bank nodes 20 (7 x 2.8) |
+| GP, GN | 78.5, 78.5 | VSS 34, TAIL 16, opposite tank node 10.5, each other 6.5 |
 | GVP, GVN | 109, 109 | VSS 37, VMID 32, VTUNE 27 |
-| SP, SN | 43, 42 | own tank node 22 |
+| SP, SN | 43, 43 | own tank node 21 |
 
-These are Magic's extraction of the layout against copies of the core's schematics without
-their estimated wire loads (`signoff run` of that scratch configuration: DRC clean in both
-decks, LVS 101 devices and 22 ports matched, core 228,000 um2). With the narrow bus, the
+These are Magic's extraction of the mirrored layout (`make extract`, with `signoff run
+signoff/nesvo_core.toml --only drc,lvs,pex` passing DRC, LVS and pex, core 241,700 um2 against
+228,000 um2 before the mirroring). With the narrow bus, the
 met3 to met4 overlap that Magic counts across a MIM (about 0.083 fF/um2) covers only the
 bus's footprint, so it adds 6 fF across each Cc and 7 fF across each varactor coupler. Most of
 the VSS part of GP, GN, GVP and GVN is the bottom plates of Cc and the couplers over the
@@ -347,7 +385,8 @@ where body_bias_max reads 0.55 V.
 
 **The first high phase grew the divider's seed.** With EN high for 4 ns from the operating
 point, the few uV that the divider's .ic leaves on the tank grew to 180 mV, and 10 ns of EN low
-took that down to only 12 uV. The first high phase is now 1 ns and EN stays low for 13 ns.
+took that down to only 12 uV. The first high phase is now 1 ns. EN then stays low for 60 ns,
+long enough for the seed to decay and for the cascode bias to recover (see below).
 
 **The tank is seeded at EN.** Even with the divider unpowered, EN rising seeds 5 uV on the
 tank, which grows to 40 uV by the kick at tt. The seed comes from the bank switches, whose
@@ -363,7 +402,19 @@ most 0.05 ns at every corner.
 the cascode gates' charge back at the rising edge takes 116 mV off the cascode bias node at
 ss_cold, and the 25 uA branch restores it at under 1 mV/ns. After 13 ns of EN low the tail
 carries 64 % of its settled current at the kick at ss_cold and about 90 % at the other corners.
-PW is within 0.35 % of its settled value at the kick at every corner. The tail is still open.
+PW is within 0.35 % of its settled value at the kick at every corner. Lengthening the low phase
+to 60 ns brings the tail at the kick to 5 % low at tt, but it is still 49 % low at ss_cold
+(``startup`` bench on the extracted core), because the hold node has recovered only 40 of its
+116 mV. The fix is to stop the charge-return MIM from acting on the falling edge. That changes
+the drawn tail and is still open (``signoff/pending``, ``tail_after_en_cycle``).
+
+**The extracted core is seeded far more strongly.** On the extracted core the enable edge leaves
+about 150 uV across the tank, and the running core grows it to 4.7 mV at tt and 198 uV at
+ss_cold by the kick (``startup`` bench, first symmetric floor plan). The step on TAIL, the
+cascode nets and the supplies reaches the two halves through unequal wiring capacitance, for
+example 59 against 50 fF from XP and XN to TAIL, and 13 against 20 fF from GP and GN to TAIL.
+A step on the gate nets is amplified by the cross-coupled pair. The run stays void, and
+``startup_time`` is pending with both polarities' t90 printed.
 
 ## Tank bias
 
@@ -434,3 +485,40 @@ startup_margin 1.725 at ss_hot and 2.755 at ss_cold (`gm`, 30 samples), phase_no
 -119.55 dBc/Hz at tt and -115.77 dBc/Hz at ss_hot (`pn`). With the current tank the schematic
 misses range_low at ff_hot (3.010 GHz, with a 10 MHz gap), and the old divider misses it by
 the same amount (3.013 GHz), because the fixed MIM is now sized for the extracted core.
+
+## Mirrored core
+
+**Unequal wiring seeded the tank at EN.** The enable edge moves TAIL, VG, PW and the common
+mode of every pair net together, and wherever the two halves met those nets unequally the
+step reached the tank differentially. In the first floor plan XP, XN, GP and GN ran on tracks
+stacked in one order across the whole M1/M2 rows, TAIL left on one side only, and the bank
+switch carried seven strips on NN and six on NP. The rows are now mirrored about the axis with
+the tracks crossing over in the middle, and the bank switch is split into two mirrored halves
+(see "Drawn core"). On the startup bench at tt (EN low for 60 ns, extracted core, varactor
+junctions shared as below) the first floor plan left 3.7 mV across the tank at the kick, and
+the mirrored rows with the split switch 160 uV.
+
+**The crossovers themselves broke the symmetry.** The first crossovers took one net of each
+pair over a met3 bridge as wide as both tracks. The bridge of the OUTP/OUTN crossover coupled to
+the bridge of the SP/SN crossover two tracks away, which gave OUTP and SP 0.06 fF that OUTN and
+SN did not have, and that alone left about 140 uV at the kick at tt. Shrinking the bridge to a
+small hop inside the gap between the tracks brought every mirrored pair within 0.03 fF, and the
+kick figure to 25 uV.
+
+**Magic lumps a node's junction on one device.** The two varactor arrays share VTUNE, and the
+extraction gave one of them the whole VTUNE junction (as 460 um2, ps 2984 um) and the other none.
+With the kit's body resistor network (rbodymod 1) the junction sits behind the body
+resistance, so the two arrays answered a common-mode step differently. With every wiring
+capacitor averaged between the halves, this alone left 1.16 mV at the kick, and 5.6 uV once
+the junctions were shared. `scripts/merge_fingers.py` now shares the junctions equally between
+merged devices that are alike in model, size, drain, source and bulk, which here is only the
+varactor pair.
+
+**Not met.** With the mirrored core the startup bench leaves 25.5 uV at the kick at tt and
+32.8 uV at ff_hot, so both runs are void, and 2.06 uV at ss_cold and 6.83 uV at ss_hot, where
+the row is measured (t90 7.44 and 9.87 ns). The floor is the CML divider, which runs free at
+about 9.5 GHz while the buffer is off and holds about 5.6 uV across the tank. A trial copy of
+an earlier mirrored extraction with every wiring capacitor averaged between the halves stays at that floor up
+to the kick at tt, so the remaining differences of 0.01 to 0.06 fF still matter, and the
+schematic core leaves 10.7 uV at tt on the same bench. The figures are from `signoff sim
+signoff/nesvo.toml startup` at each corner.

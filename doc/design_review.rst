@@ -104,7 +104,7 @@ nothing simulated at the time.
      - minor
      - VG at 0.96 VDD, M1/M2 wells at TAIL, VGX raised from 0.67 to 0.72 VDD so that TAIL
        keeps 0.26 V at ss_cold.
-     - ``oppoint`` bench in ``make report`` at every corner (README table).
+     - ``oppoint`` bench in ``make report`` at every corner (schematic).
    * - R11
      - Well current: the limit holds only while each Colpitts source junction stays under
        about 17 um2 and VBS at 100 C under about 0.2 V.

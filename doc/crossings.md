@@ -39,11 +39,43 @@ or listed in `signoff/pending`.
 
 ## Results
 
-The full run waits for the final tank, so no crossing is recorded yet. The target was checked
-with the one case below (schematic core, the working tree on top of commit 9b14574, before the
-body-bias divider's bottom leg went from 55 to 33 um, so these figures are not the current
-design's).
+Every figure below comes from `make crossings` on commit 9705a35 (the drawn core from Magic's
+extraction with its fingers combined, every other block on its schematic), with no mismatch.
+The tune figures were read from the same run folders by `scripts/post_tune.py`, because signoff
+prints only the first thirty figures of a bench. The target exited with a failure, because the
+startup bench is void at two crossings.
 
-| bench | corner | figures |
-|---|---|---|
-| bias | ff_hot_lv_low | running VBS 0.258 to 0.259 V, well current 0.34 uA, load-step overshoot 0.60 %, supply-step overshoot 0.95 % |
+| bench and figure | ss_cold_hv | ff_hot_lv_low | ff_hot_lv_high | fs_hot_lv_high | ss_hot_lv_low | tt_cold |
+|---|---|---|---|---|---|---|
+| tune: lowest frequency (GHz) | 2.6736 | 2.8359 | 2.5948 | 2.5825 | 2.8343 | 2.7723 |
+| tune: highest frequency (GHz) | 3.5581 | 3.6070 | **3.4664** | **3.4219** | 3.6259 | 3.6156 |
+| tune: gap, sign changes | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tune: split ratio | 1.439 | 2.023 | 1.423 | 1.405 | 2.939 | 1.888 |
+| gm: start-up ratio, lowest band | 3.000 | 2.629 | 1.641 | 1.698 | 2.843 | 3.680 |
+| gm: coil resistance (Ohm) | 2.542 | 2.335 | 3.515 | 3.515 | 2.335 | 2.147 |
+| gm: coupling-inductor mode (mS) | 11.81 | 12.13 | 10.77 | 12.69 | 13.59 | 12.12 |
+| startup: tank before the kick (uV) | **36.6, void** | 9.21 | 6.22 | 5.91 | 6.28 | **38.2, void** |
+| startup: t90 both polarities (ns) | | 9.08, 9.05 | 11.25, 11.23 | 10.85, 10.87 | 8.72, 8.71 | |
+| startup: tail at the kick (%) | | -18.4 | -8.0 | -10.0 | -20.7 | |
+| buffer: swing at the divider (mV) | 816.7 | 594.5 | 572.9 | 611.1 | 644.0 | 774.9 |
+| bias: running VBS (V) | 0.227 | 0.221 | **0.186** | 0.221 | 0.260 | 0.230 |
+| bias: well current (uA) | 0.024 | 0.356 | 0.112 | 0.203 | 0.622 | 0.016 |
+| bias: load-step overshoot (%) | 1.08 | 0.68 | 1.70 | 1.70 | 0.60 | 0.71 |
+| stress: largest device voltage (V) | 1.960 | 1.636 | 1.505 | 1.505 | 1.638 | 1.808 |
+| tankbias: varactor junction forward (V) | 0.059 | 0.235 | 0.253 | 0.274 | 0.214 | 0.073 |
+
+Every locked limit holds where a figure was measured. The misses, in bold, are these:
+- The top of the range keeps less than the 2 % margin that the design aims at (3.47 GHz) at
+  fs_hot_lv_high (3.4219 GHz, 0.6 % above 3.4 GHz) and ff_hot_lv_high (3.4664 GHz). Both have
+  the capacitors high and the coil at its highest loss. They are listed in `signoff/pending`
+  (`crossing_range_margin`); a smaller fixed MIM would buy the margin, but it changes the drawn
+  tank and its balance plates.
+- The running VBS at ff_hot_lv_high is 0.186 V, under the project's 0.2 V of `body_bias_min`.
+  The fast process at 1.5 V with the resistors high lowers the replica's shift. It is listed
+  (`crossing_body_bias`).
+- The startup run is void at ss_cold_hv and tt_cold, as at tt and ff_hot, because the enable
+  edge seeds the tank (see `startup_time` in `signoff/pending`).
+
+The start-up ratio at the two crossings with the capacitors and resistors high (1.64 and 1.70,
+no mismatch) is the lowest of the whole set, below the 1.707 that the slow corners give at mean
+less 3 sigma. The specification holds that row only at the slow corners, where it is met.

@@ -58,8 +58,9 @@ nothing simulated at the time.
      - Deep n-well under the pairs only, with two isolated p-wells (PW, TAIL); varactor wells
        4.5 um away; tail and switches in the substrate. The schematic keeps PW, TAIL, VTUNE,
        VDD and VSS apart.
-     - LVS of the drawn core with those five nets separate, and ``tune`` on the extracted core:
-       not yet run, the core is not drawn.
+     - LVS of the drawn core with those five nets separate (``signoff/nesvo_core.toml``, 108
+       devices and 22 ports matched in the CI run of commit 8b38e30), and ``tune`` on the
+       extracted core at every corner.
    * - R5
      - Tune and model benches read a period from a core that may not oscillate, or whose
        amplitude still grows.
@@ -111,8 +112,10 @@ nothing simulated at the time.
      - minor
      - M3/M4 have their drains outside, 14.5 um2 of source each. VBS at 100 C is 0.197 V at
        ss_hot and reverse at ff_hot.
-     - ``bias`` bench at 100 C at every corner: 0.0009 uA worst. The planted fault that halves
-       the follower divider's top leg is not caught (0.047 uA against 1 uA) and is listed.
+     - ``bias`` bench at 100 C at every corner: 0.0009 uA worst on the first cut. On the
+       extracted core of commit 8b38e30 the sources carry twice the schematic's perimeter and
+       the well current is 0.548 uA at ff_hot. The divider fault is caught by ``well_current``
+       there (see C7).
    * - N1
      - Band search picks the band nearest the target at 0.75 V, but a nonlinear varactor may
        leave that band unable to reach the target at either tuning end, with every row passing.
@@ -148,7 +151,7 @@ The landed first cut was read netlist by netlist and re-simulated in scratch cop
 the crossings of the specification's ranges, a device-voltage bench and the tuning curve at six
 points. Its findings C1 to C9 went into the design before the core was drawn, and a later
 reading of those fixes (F1 to F4) corrected some of them. The figures below are from the CI run
-(``bash .ci/run`` on a clean clone of commit @CICOMMIT@), on the extracted core with every other
+(``bash .ci/run`` on a clean clone of commit 8b38e30), on the extracted core with every other
 block on its schematic, unless another run is named.
 
 .. list-table::
@@ -168,7 +171,7 @@ block on its schematic, unless another run is named.
        per nH, Q = 10 at 3.2 GHz at 27 C and typical metal). The tank inductance rose from 1 to
        1.18 nH, the bank switches widened from 32 to 60 um and the fixed MIM shrank.
      - ``gm`` bench, ``startup_margin`` and the core's ``core_startup_margin`` at ss_cold and
-       ss_hot with 30 samples: @GM_SSHOT@ at ss_hot, mean less 3 sigma (aim 1.8, not reached
+       ss_hot with 30 samples: 1.707 at ss_hot, mean less 3 sigma (aim 1.8, not reached
        on the extracted core). The bench prints the coil resistance of each run
        (``coil_ohm``). ``parts`` in ``make report`` (schematic).
    * - C2
@@ -179,7 +182,7 @@ block on its schematic, unless another run is named.
        channel at VLO (about 0.08 V), from ``nesvo_tankbias``. The driver's gate and bias nodes
        carry MIMs to VSS against the tank's even harmonic.
      - ``stress`` bench, project row ``device_voltage`` (at most 2.0 V) at every corner:
-       @STRESS@ V worst (ff_hot).
+       1.957 V worst (ff_hot).
    * - C3
      - The tuning gain reverses below 0.4 V (the varactor accumulates on the swing), and bands
        change too little below 0.75 V.
@@ -187,25 +190,27 @@ block on its schematic, unless another run is named.
      - Varactor diffusions at VTUNE, n-well at VMID above the gate's peak, gate at VLO, L of
        0.15 um so the change centres near 0.75 V, W 680 um for a span well over 1.6 steps.
      - ``tune`` at six tuning points in every band, project rows ``tuning_sign`` (0 sign
-       changes) and ``tuning_split`` (at least 1): @SPLIT@ worst (ss_cold).
+       changes) and ``tuning_split`` (at least 1): 1.416 worst (ss_cold).
    * - C4
      - Range after extraction: wiring on the tank nets lowers the top band below 3.4 GHz.
      - serious
      - A floor-plan estimate of 60 fF a side until the layout existed. The drawn floor plan keeps
-       OUTP and OUTN on short met4 buses (about 112 fF of wiring each), and the fixed MIM was
+       OUTP and OUTN on short met4 buses (116 fF of wiring each), and the fixed MIM was
        then cut from 9.5 to 6.5 um to recentre on the extraction.
-     - ``tune`` on the extracted core: @FMAX@ GHz at the top (ss_hot) and @FMIN@ GHz at the
-       bottom (ff_hot), at least 2 % inside the range at every corner. The fs_hot crossing is in
-       ``doc/crossings.md``.
+     - ``tune`` on the extracted core: 3.4789 GHz at the top (ss_hot) and 2.8525 GHz at the
+       bottom (ff_hot), at least 2 % inside the range at every corner. At the fs_hot crossing the
+       top is 3.4219 GHz, inside the range but short of the 2 % aim (``doc/crossings.md``,
+       pending as ``crossing_range_margin``).
    * - C5
      - Start-up without its stimulus: the tank already holds 6 to 19 uV before the kick, and
        t90 passes with the kick removed.
      - serious
      - The startup run is void above 10 uV across the tank between enable and the kick, or when
        the two kick polarities differ by more than 0.5 ns; the worse polarity is printed.
-     - ``tests/test_posts_bias.py`` (a seeded start voids). On the extracted core every corner
-       is void: the enable edge seeds the tank through the layout's remaining asymmetry and the
-       core grows it to 83 uV to 5 mV by the kick. ``startup_time`` is pending.
+     - ``tests/test_posts_bias.py`` (a seeded start voids). On the first extracted floor plan
+       every corner was void (83 uV to 5 mV before the kick). With the core drawn as mirror
+       images the run holds 2.1 uV at ss_cold (t90 7.44 ns) and 6.8 uV at ss_hot (9.87 ns), but
+       25 uV at tt and 33 uV at ff_hot, where it is void. ``startup_time`` is pending.
    * - C6
      - The core could not be drawn as netlisted: M3/M4 at ten fingers have no centroid, ideal
        junction capacitors sat in the drawn cell, and the well current probed devices inside it.
@@ -220,23 +225,23 @@ block on its schematic, unless another run is named.
      - serious
      - The follower's reference is a replica of M3 at its current density, fed from the
        always-on bias. VGX rose to 0.75 VDD to give the tail cascode its headroom.
-     - ``bias`` bench, project rows ``body_bias_min`` and ``body_bias_max``: @VBSMIN@ to
-       @VBSMAX@ V. The window is 0.2 to 0.45 V rather than 0.25 V at the bottom, because the
+     - ``bias`` bench, project rows ``body_bias_min`` and ``body_bias_max``: 0.212 to
+       0.248 V. The window is 0.2 to 0.45 V rather than 0.25 V at the bottom, because the
        extracted Colpitts sources have twice the schematic's perimeter and ``well_current``
-       (0.56 uA at ff_hot) bounds VBS at 100 C. Faults ``fbb_divider_halved`` (caught by
+       (0.548 uA at ff_hot) bounds VBS at 100 C. Faults ``fbb_divider_halved`` (caught by
        ``well_current``) and ``follower_gate_on_ref`` (caught by ``body_bias_max``).
    * - C8
      - ``bias_stability`` could not fail: a 20 mV supply step into a matched divider.
      - minor
      - A 10 uA load step at PW through the follower; the supply step stays as a second figure.
-     - ``bias`` bench: @OVERSHOOT@ % worst (ss_hot), supply step printed as
+     - ``bias`` bench: 1.58 % worst (ss_hot), supply step printed as
        ``supply_overshoot_pct``.
    * - C9
      - The coupling-inductor mode's conductance and the divided clock gated nothing.
      - minor
      - Project rows on both.
-     - ``lc_mode_conductance`` (at least 0 mS, @LCMODE@ mS worst) and ``divided_phase``
-       (at most 10 degrees, @DRIFT@ worst) at every corner.
+     - ``lc_mode_conductance`` (at least 0 mS, 11.82 mS worst) and ``divided_phase``
+       (at most 10 degrees, 0.033 degrees worst) at every corner.
    * - F1
      - With the n-well at VTUNE, keeping the gate's peak under the well needs a gate bias below
        VSS, and a smaller gate swing leaves the bands apart.
@@ -244,14 +249,15 @@ block on its schematic, unless another run is named.
      - n-well at VMID, a fixed potential from a long-channel PMOS reference, diffusions at
        VTUNE, gate at VLO.
      - ``tune`` rows as in C3; ``tankbias`` bench, project row ``varactor_junction`` (the
-       diffusions at VTUNE = 1.2 V stay at most 0.3 V forward of the well): @JUNCTION@ V worst.
+       diffusions at VTUNE = 1.2 V stay at most 0.3 V forward of the well): 0.233 V worst.
    * - F2
      - A follower referred to the Colpitts source floats up while EN is low and leaves PW
        0.15 to 0.45 V high at the kick.
      - serious
      - Replica reference on the always-on bias.
      - ``startup`` bench cycles EN (high, low for 60 ns, high) and prints PW at the kick against
-       its settled value: within 1.3 %.
+       its settled value: within 1.4 % at every corner. The tail itself is 5 to 49 % low at the
+       kick after the cycle (``tail_after_en_cycle`` in ``signoff/pending``).
    * - F3
      - An on switch's channel dips below VSS, and static inverters see the full supply.
      - serious

@@ -406,7 +406,12 @@ PW is within 0.35 % of its settled value at the kick at every corner. Lengthenin
 to 60 ns brings the tail at the kick to 5 % low at tt, but it is still 49 % low at ss_cold
 (``startup`` bench on the extracted core), because the hold node has recovered only 40 of its
 116 mV. The fix is to stop the charge-return MIM from acting on the falling edge. That changes
-the drawn tail and is still open (``signoff/pending``, ``tail_after_en_cycle``).
+the drawn tail and is still open (``signoff/pending``, ``tail_after_en_cycle``). One attempt
+moved the MIM's bottom plate from the hold node to the cascode gates, so that the falling edge
+would act only on gates already pulled to VSS. The tail at the kick got worse, 55 % low at
+ss_cold against 49 %, and the tank held 29.8 uV before the kick at tt against 25.5 uV
+(``startup`` bench, extracted core, trial on top of commit de6ae51), so the change was not
+kept.
 
 **The extracted core is seeded far more strongly.** On the extracted core the enable edge leaves
 about 150 uV across the tank, and the running core grows it to 4.7 mV at tt and 198 uV at

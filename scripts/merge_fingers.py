@@ -64,7 +64,6 @@ def merge(text):
     before = 0
     after = 0
     devices = {}
-    order = []
     in_subckt = False
     for line in joined_lines(text):
         fields = line.split()

@@ -7,7 +7,6 @@ xcore outp outn sp sn xp xn tail vtune b2 b1 b0 vg vgx pw ibias en vbn vcb vmid 
 xlt1 vdd outp vss nesvo_ind lval=1.18n
 xlt2 vdd outn vss nesvo_ind lval=1.18n
 
-
 * coupling inductors between the pairs
 xlc1 sp xp vss nesvo_ind lval=0.4n
 xlc2 sn xn vss nesvo_ind lval=0.4n

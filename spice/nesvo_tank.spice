@@ -15,7 +15,7 @@ xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, centres the extracted range: about 3.49 GHz at ss_hot, 2.87 GHz at ff_hot
+xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 0.09 pF, centres the extracted range: 3.479 GHz top at ss_hot, 2.853 GHz bottom at ff_hot
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver

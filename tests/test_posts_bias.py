@@ -72,13 +72,6 @@ def test_bias_reverse_leakage_is_held_by_its_magnitude(tmp_path):
     assert figures["well_current_signed_na"] == pytest.approx(-3.0, abs=1.0)
 
 
-def test_bias_fails_without_its_load_step(tmp_path):
-    write_bias(tmp_path)
-    (tmp_path / "bias_load.dat").unlink()
-    code, figures, _ = run_post("post_bias.py", tmp_path)
-    assert code != 0 and "overshoot_pct" not in figures
-
-
 def test_bias_fails_on_a_garbled_well_file(tmp_path):
     write_bias(tmp_path)
     path = tmp_path / "bias_well.dat"
@@ -141,18 +134,16 @@ def test_startup_voids_when_the_polarities_disagree(tmp_path):
     assert "t90_ns" not in figures
 
 
-def test_startup_fails_without_its_second_polarity(tmp_path):
-    write_startup(tmp_path)
-    (tmp_path / "startup_neg.dat").unlink()
-    code, figures, _ = run_post("post_startup.py", tmp_path)
-    assert code != 0 and "t90_ns" not in figures
-
-
-def test_startup_fails_without_its_settled_bias(tmp_path):
-    write_startup(tmp_path)
-    (tmp_path / "startup_settled.dat").unlink()
-    code, _, _ = run_post("post_startup.py", tmp_path)
-    assert code != 0
+@pytest.mark.parametrize("write, post, missing, figure", [
+    (lambda folder: write_bias(folder), "post_bias.py", "bias_load.dat", "overshoot_pct"),
+    (lambda folder: write_startup(folder), "post_startup.py", "startup_neg.dat", "t90_ns"),
+    (lambda folder: write_startup(folder), "post_startup.py", "startup_settled.dat", "t90_ns"),
+])
+def test_post_fails_without_one_of_its_files(tmp_path, write, post, missing, figure):
+    write(tmp_path)
+    (tmp_path / missing).unlink()
+    code, figures, _ = run_post(post, tmp_path)
+    assert code != 0 and figure not in figures
 
 
 # top

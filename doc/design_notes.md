@@ -273,7 +273,8 @@ mean less 3 sigma is 1.845 at ss_hot and 2.917 at ss_cold (schematic, `gm` bench
 a fixed potential, the diffusions at VTUNE and the gate at VSS, a 0.35 um pfet_01v8 puts the
 middle of its change near 0.9 V, and centring it at 0.75 V would take a gate bias below VSS.
 At 0.15 um the lower threshold brings the middle to 0.66 to 0.79 V over the corners. The well
-sits at VMID (0.55 VDD, from `nesvo_tankbias`), which stays above the gate's peak at 1.5 V,
+sits at VMID (0.55 VDD from a divider at first, now the PMOS reference of "Tank bias"), which
+stays above the gate's peak at 1.5 V,
 and the gate is held at VLO, so the device never accumulates.
 
 **The low bands at the slow corners split badly about 0.75 V.** At ss_hot and ss_cold the
@@ -290,15 +291,16 @@ strong, and the worst device reads 1.962 V.
 
 **Supply pushing rose to 98 MHz/V.** VMID and VLO are resistive taps of VDD, so the varactor's
 well and gate move with the supply and shift its curve by about 0.1 V per volt. This misses
-the 60 MHz/V stretch goal at tt (`pushing` bench, schematic). A well and gate bias that does
-not follow VDD would fix it and is still open.
+the 60 MHz/V stretch goal at tt (`pushing` bench, schematic). The PMOS reference of "Tank
+bias" below fixed it (33.75 MHz/V at tt on the extracted core in the CI run of commit 8b38e30).
 
 **Range with the floor-plan wire load.** With 60 fF a side on OUTP and OUTN and the fixed MIM
 at 9.5 um, the range runs from 2.867 GHz (ff_hot, band 111 at 1.2 V) to 3.584 GHz (ss_hot,
 band 000 at 0.3 V), so both ends keep more than 2 % (schematic, `tune` bench). A scratch run at
 the fs_hot crossing, from a header written by hand rather than by signoff, gave 3.529 GHz at
 the top and 2.582 GHz at the bottom. The fixed MIM is only 0.38 pF a side, so it cannot take
-back the 0.7 pF a side that the first drawn core put on the tank nets.
+back the 0.7 pF a side that the first drawn core put on the tank nets. The second floor plan
+("Drawn core") cut that to about 116 fF a side, and the fixed MIM then went to 6.5 um.
 
 Tank capacitance per side at tt, small signal (`caps` bench, schematic):
 

@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim report crossings layout extract layout-picture test unit signoff pending clean
+.PHONY: all deps tools sim report crossings layout extract layout-picture flow flow-picture datasheet plots test unit signoff pending clean
 
 all: sim
 
@@ -67,6 +67,22 @@ extract: layout
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png
 
+# band search through the stock OpenROAD flow on sky130hd, then OpenSTA at slow and fast
+flow:
+	bash flow/run_flow.sh
+
+flow-picture:
+	$(PYTHON_EXE) flow/layout_picture.py build/flow/results/sky130hd/nesvo_band_search/base/6_final.gds doc/nesvo_band_search_layout.png
+
+# datasheet plots from the run folders of the last `make test`; PLOT_LABEL names that run
+SPEC_RUNS := build/signoff/nesvo/spec
+PLOT_LABEL ?= make test of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this tree")
+plots:
+	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out build/plots --label "$(PLOT_LABEL)"
+
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out doc --label "$(PLOT_LABEL)"
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -85,7 +101,7 @@ pending:
 	@echo "== signoff/pending"
 	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
 
-test: unit extract signoff
+test: unit extract signoff plots
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ CAS_W = 4.0                            # xmbias_c and xmpull, one row
 RBIAS_W, RBIAS_L = 0.35, 9.0
 CVCB_SIDE, CPBIAS_SIDE, CVBN_SIDE = 60.0, 11.0, 60.0
 CGATE_SIDE, CDRAIN_SIDE = 18.0, 7.0
-EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 12, 6, 24, 12
+EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 2, 1, 2, 1
 SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 
 # tank

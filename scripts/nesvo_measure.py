@@ -923,3 +923,36 @@ def flat_node(node, instance):
     if not inner:
         raise MeasurementError(f"empty node name under {instance}")
     return f"{instance}.{inner.replace('.', '_')}"
+
+
+# frequency modulation by a bias node
+
+def sensitivity(f_up, f_down, v_up, v_down, min_step=1e-3):
+    """Hz per volt from two runs with the node moved both ways."""
+    step = _finite("v_up", v_up) - _finite("v_down", v_down)
+    if abs(step) < _positive("min_step", min_step):
+        raise MeasurementError(f"the node moved only {step:.3g} V between the two runs")
+    return (_finite("f_up", f_up) - _finite("f_down", f_down)) / step
+
+
+def fm_dbc(gains, densities, offset):
+    """Phase noise in dBc/Hz at offset from noise voltages that move the frequency.
+
+    gains in Hz/V, densities one-sided in V/sqrt(Hz). The sources are added as amplitudes,
+    because nodes fed from one reference can be correlated, so the figure is an upper bound.
+    """
+    gains, densities = list(gains), list(densities)
+    if not gains or len(gains) != len(densities):
+        raise MeasurementError("fm_dbc needs one density for each gain")
+    offset = _positive("offset", offset)
+    deviation = 0.0
+    for gain, density in zip(gains, densities):
+        deviation += abs(_finite("gain", gain)) * _positive("density", density)
+    return float(10.0 * math.log10(deviation ** 2 / (2.0 * offset ** 2)))
+
+
+def power_sum_dbc(*levels):
+    """Sum of uncorrelated noise levels given in dB."""
+    if not levels:
+        raise MeasurementError("power_sum_dbc needs at least one level")
+    return float(10.0 * math.log10(sum(10.0 ** (_finite("level", level) / 10.0) for level in levels)))

@@ -39,6 +39,10 @@ factor = measure.noise_factor(total, tank)
 tran = measure.read_wrdata(run / "pn_tran.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"])
 running = measure.oscillation(tran["time"], tran["v(xdut.outp)"] - tran["v(xdut.outn)"])
 
+# the nearest band runs within half a band step (about 50 MHz) of the carrier
+if abs(running["freq_hz"] - CARRIER) > 0.1e9:
+    raise SystemExit(f"post_pn: the band chosen runs at {running['freq_hz'] / 1e9:.4f} GHz, "
+                     f"not near {CARRIER / 1e9:.1f} GHz")
 print(f"f_osc_ghz = {running['freq_hz'] / 1e9:.4f}")
 print(f"amplitude_v = {running['amplitude']:.4f}")
 print(f"q_loaded = {q_loaded:.3f}")
@@ -46,3 +50,24 @@ print(f"r_parallel_ohm = {r_parallel:.1f}")
 print(f"noise_factor = {factor:.3f}")
 leeson = measure.leeson_dbc(CARRIER, OFFSET, q_loaded, factor, running["amplitude"], r_parallel, temp_c)
 print(f"leeson_dbc = {leeson:.2f}")
+
+# FM from the tank bias: VLO on the varactor gates, VMID on their wells
+gains, densities = [], []
+for node, column in (("lo", "v(xdut.vlo)"), ("mid", "v(xdut.vmid)")):
+    frequency, level = {}, {}
+    for way in ("up", "down"):
+        probe = measure.read_wrdata(run / f"pn_tran_{node}_{way}.dat",
+                                    ["time", "v(xdut.outp)", "v(xdut.outn)"])
+        frequency[way] = measure.oscillation(probe["time"],
+                                             probe["v(xdut.outp)"] - probe["v(xdut.outn)"])["freq_hz"]
+        level[way] = float(measure.read_wrdata(run / f"pn_bias_{node}_{way}.dat", [column])[column][0])
+    gain = measure.sensitivity(frequency["up"], frequency["down"], level["up"], level["down"])
+    noise_node = measure.read_wrdata(run / f"pn_noise_v{node}.dat", ["onoise_spectrum"])
+    density = float(noise_node["onoise_spectrum"][0])
+    print(f"v{node}_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"v{node}_nv_rthz = {density * 1e9:.3f}")
+    gains.append(gain)
+    densities.append(density)
+bias_fm = measure.fm_dbc(gains, densities, OFFSET)
+print(f"bias_fm_dbc = {bias_fm:.2f}")
+print(f"total_dbc = {measure.power_sum_dbc(leeson, bias_fm):.2f}")

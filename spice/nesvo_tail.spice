@@ -23,14 +23,18 @@ xcvbn3 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xcvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * enable buffer
-xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* Minimum inverters on purpose: the tail comes on over about 0.5 ns, 1.3 to 2 ns after EN
+* rises (ff_hot to tt), where full-size ones took 0.2 ns. That fast step rang the tank's common
+* mode by 30 mV, and the last 0.01 to 0.03 fF of asymmetry between the halves turned it into a
+* differential seed of 25 to 33 uV before the kick.
+xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate switch and pull-down
 * Wide transmission gate, PMOS-heavy, because the NMOS half passes about 1 V with under
-* 0.5 V of overdrive at 1.5 V; the cascode gates then settle within 1.5 ns at ss_cold.
+* 0.5 V of overdrive at 1.5 V.
 xmsw_n vcb_bias en_d vcb vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xmsw_p vcb_bias en_b vcb vdd sky130_fd_pr__pfet_01v8 w=360 l=0.15 nf=72 ad=52.2 as=53.65 pd=380.88 ps=391.46
 xmpull vcb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

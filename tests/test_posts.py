@@ -229,6 +229,27 @@ def write_pn(folder, factor=4.0, amplitude=0.8, conductance=3e-3, f0=3.2e9):
     t = time_grid(12e-9, seed=7)
     outp, outn = differential(t, f0, amplitude)
     write(folder / "pn_tran.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"], [t, outp, outn])
+    write_bias_probes(folder, f0, amplitude)
+
+
+# VLO at 0.085 V and VMID at 1.1 V, each moved 10 mV both ways; VLO pulls the frequency down
+# by 266 MHz/V and VMID by 94 MHz/V, and their noise is 5 and 6 nV/rtHz at 1 MHz
+BIAS_PROBES = {"lo": (0.085, -266e6, 5e-9), "mid": (1.1, -94e6, 6e-9)}
+
+
+def write_bias_probes(folder, f0, amplitude, step=0.01):
+    t = time_grid(12e-9, seed=11)
+    for node, (level, gain, density) in BIAS_PROBES.items():
+        write(folder / f"pn_noise_v{node}.dat", ["frequency", "onoise_spectrum"],
+              [np.array([1e6]), np.array([density])])
+        for way, sign in (("up", 1), ("down", -1)):
+            lo = BIAS_PROBES["lo"][0] + (sign * step if node == "lo" else 0.0)
+            mid = BIAS_PROBES["mid"][0] + (sign * step if node == "mid" else 0.0)
+            write(folder / f"pn_bias_{node}_{way}.dat", ["vddl", "v(xdut.vlo)", "v(xdut.vmid)"],
+                  [np.array([1.8]), np.array([lo]), np.array([mid])])
+            outp, outn = differential(t, f0 + gain * sign * step, amplitude)
+            write(folder / f"pn_tran_{node}_{way}.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"],
+                  [t, outp, outn])
 
 
 def leeson(factor, amplitude, resistance, q, temp_c=27.0):
@@ -247,6 +268,32 @@ def test_pn_leeson_from_its_parts(tmp_path):
     q = (1 / 3e-3) / (2 * np.pi * 3.2e9 * 2e-9)
     assert figures["q_loaded"] == pytest.approx(q, rel=1e-2)
     assert figures["leeson_dbc"] == pytest.approx(leeson(4.0, 0.8, 1 / 3e-3, q), abs=0.1)
+
+
+def test_pn_bias_fm_and_total(tmp_path):
+    write_pn(tmp_path)
+    code, figures, _ = run_post("post_pn.py", tmp_path)
+    assert code == 0
+    assert figures["vlo_mhz_per_v"] == pytest.approx(-266.0, rel=2e-3)
+    assert figures["vmid_mhz_per_v"] == pytest.approx(-94.0, rel=5e-3)
+    assert figures["vlo_nv_rthz"] == pytest.approx(5.0, rel=1e-3)
+    # 266e6 * 5e-9 + 94e6 * 6e-9 = 1.894 Hz/rtHz, 10 log10(1.894^2 / 2e12) = -117.45 dBc/Hz
+    assert figures["bias_fm_dbc"] == pytest.approx(-117.45, abs=0.05)
+    total = 10 * math.log10(10 ** (figures["leeson_dbc"] / 10) + 10 ** (-117.45 / 10))
+    assert figures["total_dbc"] == pytest.approx(total, abs=0.05)
+
+
+def test_pn_fails_on_a_missing_bias_probe(tmp_path):
+    write_pn(tmp_path)
+    (tmp_path / "pn_tran_mid_down.dat").unlink()
+    code, figures, _ = run_post("post_pn.py", tmp_path)
+    assert code != 0 and "total_dbc" not in figures
+
+
+def test_pn_fails_when_the_band_runs_far_from_the_carrier(tmp_path):
+    write_pn(tmp_path, f0=3.45e9)
+    code, figures, _ = run_post("post_pn.py", tmp_path)
+    assert code != 0 and "leeson_dbc" not in figures
 
 
 def test_pn_doubled_noise_factor_costs_3_db(tmp_path):

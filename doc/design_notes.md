@@ -529,3 +529,108 @@ an earlier mirrored extraction with every wiring capacitor averaged between the 
 to the kick at tt, so the remaining differences of 0.01 to 0.06 fF still matter, and the
 schematic core leaves 10.7 uV at tt on the same bench. The figures are from `signoff sim
 signoff/nesvo.toml startup` at each corner.
+
+## Band search and VCO model
+
+**Icarus reads "\r" in a string literal as a plain r.** The model's first tokenizer split the
+table's lines on space, tab, newline and "\r", and so cut `freq_ghz` into `f` and `eq_ghz` and
+refused every band line. The separators are now compared as byte values (32, 9, 10 and 13).
+
+**Icarus calls a string method on the whole array.** `tokens[1].len()` on an element of a
+string array returned the array's size (24), not the token's length. Every token is copied to a
+plain string before `.len()`, indexing or `.atoi()`.
+
+**The 10 % point was never reached.** The model waits exactly up to the time at which the
+amplitude reaches 10 %, and that time is rounded to 1 fs, so the next pass could find itself a
+fraction of a femtosecond short and wait zero time again, forever. The point now counts as
+reached within 10 fs.
+
+**The full-rate clock divided by 32.** With `+nesvo_fullrate` the model first toggled div64
+every 32 half-periods of the tank clock, which is VCO/32. It now takes 64, and
+`tests/test_logic_bench.py` checks div64 against the table's frequency over 2 us.
+
+**A short window hides in the band checks.** With a window of 255 cycles every count is 0.4 %
+low in every band alike, so the binary decisions and the last comparison barely move. Over the
+32 searches of the logic cases that end normally, only the two at 3.3 GHz chose the wrong band
+(001 for 010).
+The logic bench therefore also checks every count against the model's frequency (one window
+within one count of f / 6.25 MHz, a sum of eight within eight counts of f / 0.78125 MHz), and
+with the planted 255-cycle window it reports 147 failures, 145 of them counts, against 0 on the
+real RTL (logic bench, model table `tests/cases/logic_table_tt.txt`).
+
+## Model bench
+
+**The VTUNE staircase reads the tuning curve late.** The model bench holds each VTUNE level for
+12 ns in one transient per band. VTUNE itself settles through its 1 kOhm with a time constant of
+about 2 ns, but the varactor gates take part of each step through the varactor and give it back
+through their 18 kOhm bias resistors over about 100 ns, and VLO, which those resistors feed,
+drifts by a few mV for longer still. On the extracted core at tt the staircase therefore reads
+0.16 % above the tune bench's runs started at 0.75 V and 0.5 % above them at 1.2 V, and VTUNE
+is still 3 mV short of 0.75 V and 12 to 17 mV short of 1.2 V when the window opens. We kept the
+12 ns step because the table and the 0.75 V check point carry the lag alike (the model agrees
+within 0.07 % at every corner run), and a step long enough for the gates would multiply the
+bench time by about ten. Note that the same slow tail is part of the tuning response that the
+PLL sees.
+
+**ngspice carries on past a bad vector name.** A `save` or `wrdata` of a node that does not
+exist (the top-level VTUNE named as xdut.vtune) prints an error and the run still exits with 0.
+The bench now reads each ngspice log for error lines and checks that every record reaches the
+end of its run.
+
+**`before` is a SystemVerilog keyword.** A testbench variable of that name gave Icarus only a
+bare syntax error. It is renamed.
+
+## Soft enable and the pn band
+
+**The enable step rang the tank's common mode into a seed.** With full-size enable inverters
+the tail came on within 0.2 ns of EN and rang the common mode of OUTP and OUTN by about 30 mV
+at the tank frequency. The halves are mirrored, but they still differ by 0.01 to 0.03 fF against
+PW, VG and VSS, about 10 to 30 ppm of the tank, and that turned the ring into a differential
+seed of about 1 uV, which the running core grew to 25 uV (tt) and 33 uV (ff_hot) by the kick.
+A run without the divider gave the same seed, so the free-running divider was not the cause.
+The four enable inverters are now minimum size (w 8 and 4 um), so the tail comes on over about
+0.5 ns, 1.3 ns (ff_hot) to 2 ns (tt) after EN. The seed before the kick fell to 5.6 uV at tt
+and 8.6 uV at ff_hot, with t90 of 7.2 and 7.6 ns (startup bench, extracted core, scratch runs).
+Weaker inverters of 2 and 4 um took tt only to 11.6 uV, and 2/1 with 4/2 fingers left ff_hot at
+11.1 uV. At the slow corners the tail is still off at the kick, and t90 rose from 7.4 to 10.9 ns
+(ss_cold) and from 9.9 to 10.6 ns (ss_hot). The kick still sets the start: with it removed, t90
+is 9.6 ns at tt and 13.7 ns at ss_cold, 2.4 to 2.7 ns later. The plan's claim that the tail is
+within 5 % of its final current at the kick no longer holds, by design. VG, VGX and PW still are.
+
+**The pn bench measured the wrong band.** It chose the band whose small-signal resonance lay
+nearest 3.2 GHz, which was band 000 at every corner, because the running frequency lies about
+7 % above the small-signal resonance (3.48 against 3.22 GHz at tt). Its Leeson figure was
+therefore that of a 3.47 GHz carrier. The band is now chosen on a 7 ns kicked transient per
+band, and the post script fails when the chosen band runs more than 0.1 GHz from 3.2 GHz. At tt
+band 011 is chosen (3.167 GHz) and the estimate is -119.27 dBc/Hz, against -119.83 before; at
+ss_hot it is -115.14 against -115.75 (pn bench, extracted core, scratch runs).
+
+**The tank bias's FM is now part of a row.** The pn bench moves VLO and VMID by about 12 mV
+each way with small DC currents, reads the frequency of a kicked transient at each, and takes
+the noise density of both nodes at 1 MHz from `.noise` of the biased IP. VLO moves the tank by
+266 MHz/V at tt and 353 MHz/V at ss_hot, VMID by 94 and 146 MHz/V, and their densities are 5.3
+to 6.5 and 6.6 to 8.5 nV/rtHz. Added as amplitudes, which bounds any correlation through the
+VLO divider, they give -116.8 dBc/Hz at tt and -112.1 dBc/Hz at ss_hot, close to the Leeson
+figure itself. With both, the estimate is -114.9 dBc/Hz at tt and -110.3 dBc/Hz at ss_hot, which
+the project's row `phase_noise_total` holds to -108 dBc/Hz (pn bench, extracted core, scratch
+runs). The earlier -122 dBc/Hz took VMID at a smaller sensitivity. A longer VLO filter and an RC
+between the VMID reference and the varactor wells are the ways to win this back; neither has
+been tried.
+
+## Band search flow
+
+**Hold at the fast corner was thin once derated.** With HOLD_SLACK_MARGIN at 0.1 ns the flow
+left the fast corner's hold slack at 0.098 ns, and the 5 % derate of the flow bench took it to
+0.084 ns (a counter bit's path back to itself). The flow repairs hold without the derate, so we
+raised the margin to 0.2 ns. The fast corner's hold slack is now 0.177 ns. The cost is one delay
+cell in the VCO/64 counter's carry path, which took that domain's setup slack at the slow corner
+from 5.43 to 3.87 ns of its 15 ns (flow bench, routed band search, scratch runs).
+
+**A clean report is an empty file.** The flow writes its route DRC and antenna reports only
+when something is wrong, so an empty file can't be told from one that was never written.
+flow/route_check.tcl therefore checks 6_final.odb again and prints the marker and antenna
+counts, and the report parser fails when one of those lines is missing.
+
+**The first flow run took 13 min 47 s.** The route step took 12 min of it while the machine ran
+at a load of about 13, and the run used 6.7 min of system time against 15 s in later runs. Every
+later run took 3.5 to 4.5 min, so the flow bench may need more time when CI is busy.

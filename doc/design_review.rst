@@ -38,8 +38,12 @@ nothing simulated at the time.
        PMOS-heavy transmission gate from a MIM-held node, with charge returned from the EN
        edge (widened after the first cut read 40 % low at ss_cold).
      - ``startup`` bench prints tail current, VG, VGX and PW at the kick against their
-       settled operating point: tail within 2.7 %, VG, VGX and PW within 2.1 % at every
-       corner. ``startup_time`` at every corner, 8.7 ns worst (ss_hot).
+       settled operating point. On the first cut the tail was within 2.7 % and VG, VGX and PW
+       within 2.1 % at every corner, with ``startup_time`` 8.7 ns worst (ss_hot, schematic).
+       The enable inverters were later made minimum size so that the enable edge stops seeding
+       the drawn tank (see C5), and the tail now comes on 0.5 to 2 ns after EN, so at the kick
+       it is well short of its final current by design. VG, VGX and PW stay within
+       @@R2_BIAS@@ at the kick, and ``startup_time`` is @@R2_T90@@ (CI run, extracted core).
    * - R3
      - Range at ss: the plan left too little capacitance for the off switches and the varactor
        minimum, so the top band reached only 3.35 GHz with the capacitors high.
@@ -76,21 +80,25 @@ nothing simulated at the time.
      - serious
      - Last comparison over eight windows; a miss is counted only beyond one count of the
        comparison that chose the band.
-     - Model bench (``search`` row) and logic bench cases at band midpoints: not yet run, the
-       band search is not built.
+     - Model bench, ``search`` row at every corner (@@SEARCH@@), and the logic bench cases
+       at band midpoints (``tests/cases/logic_midpoints.txt``) in ``logic_bench``
+       (@@LOGIC@@).
    * - R7
      - Band search with a stopped VCO/64 clock: the reference side waits forever or reads a
        stale count, and the code wraps at its ends.
      - serious
      - Result cleared when the window opens and returned with a valid toggle, 300-cycle
        time-out with a fault output, asynchronous reset of the VCO/64 domain, ends held.
-     - Logic bench cases (stopped clock, dead band, targets beyond both ends) and the Icarus
-       reset test: not yet run.
+     - Logic bench cases (``logic_stopped``, ``logic_dead``, ``logic_ends`` in
+       ``tests/cases``) in ``logic_bench`` and the Icarus reset test ``logic_reset``
+       (@@RESET@@). The planted fault ``window_255`` is caught by ``logic_bench``.
    * - R8
      - Model bench CPU time: forty transients long enough for start-up take 1000 ns a corner.
      - serious
      - One run a band with VTUNE stepped, plus one kicked start-up.
-     - Bench times in the README from the CI run; the model bench is not built yet.
+     - The model bench runs one transient a band with VTUNE stepped through seven levels,
+       12 ns a step, and one kicked start-up: 702 ns of simulated time a corner, about twice
+       the plan's 360 ns, because each step must outlast the VTUNE settling. @@R8_TIME@@
    * - R9
      - Amplitude: (2/pi)·I·R gives about 0.65 V, not 1.0 V, which leaves the stretch phase
        noise about 1 dB.
@@ -124,7 +132,10 @@ nothing simulated at the time.
        every corner. Our varactor runs in inversion, with the n-well at VTUNE, so its change
        is split about 0.75 V differently from the case; the split is measured when the model
        bench steps VTUNE.
-     - Not built yet; the rule stands in ``signoff/pending`` (``model_range_check``).
+     - The model bench counts any target from 3.0 to 3.4 GHz outside the chosen band's 0.3 to
+       1.2 V range as a miss in ``model.search_misses`` (``search`` row, @@SEARCH@@), and
+       ``tests/test_model_bench.py`` holds a case where only that rule fails. The split about
+       0.75 V on transistors is the ``tuning_split`` row (see C3).
    * - N2
      - Start-up ratio on the extracted core: an admittance at the core's terminals cannot tell
        loss from gain, and dividing by the inductors' loss alone reads 1.52 where the truth is
@@ -141,8 +152,11 @@ nothing simulated at the time.
      - serious
      - The VCO/64 counter, window synchroniser and valid toggle are reset asynchronously after
        each time-out and at each search start, with synchronised release.
-     - Stop-and-restart sequence in the logic bench: not built yet; the rule stands in
-       ``signoff/pending`` (``band_search``).
+     - Stop-and-restart sequence in the logic bench (``tests/cases/logic_restart.txt``,
+       ``logic_bench``, @@LOGIC@@). The bench alone does not prove the reset: a trial copy with
+       the VCO/64 reset removed still passed it. The reset rests on the RTL's structure (the
+       VCO/64 domain is held in reset whenever no search runs), which no bench case
+       tells apart from its absence.
 
 Review of the first cut
 -----------------------

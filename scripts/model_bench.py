@@ -315,6 +315,11 @@ def main():
         loo_pairs += [((code, volts), model_table.model_frequency(loo_points, code, volts),
                        transistor[code][volts]["freq_hz"]) for code in model_table.BANDS]
     loo_error = model_table.worst_error(loo_pairs)
+    left_out = {key: model_table.error_pct(modelled, real) for key, modelled, real in loo_pairs}
+    left_out.update({(code, model_table.CHECK_VTUNE):
+                     model_table.error_pct(centre[code],
+                                           transistor[code][model_table.CHECK_VTUNE]["freq_hz"])
+                     for code in model_table.BANDS})
     icarus_seconds = time.monotonic() - icarus_began
 
     # searches
@@ -331,14 +336,18 @@ def main():
     # points for the datasheet
     with open(folder / "model_points.csv", "w", newline="") as output:
         writer = csv.writer(output)
-        writer.writerow(["band", "vtune", "transistor_ghz", "model_ghz", "error_pct"])
+        writer.writerow(["band", "vtune", "transistor_ghz", "model_ghz", "error_pct",
+                         "left_out_error_pct"])
         for code in model_table.BANDS:
             for volts in sorted(transistor[code]):
                 real = transistor[code][volts]["freq_hz"]
                 modelled = model_table.model_frequency(points, code, volts)
                 error = round(model_table.error_pct(modelled, real), 4) + 0.0
+                # the model's error at a point that its table does not hold; none at the ends
+                unseen = left_out.get((code, volts))
                 writer.writerow([code, f"{volts:g}", f"{real / 1e9:.6f}",
-                                 f"{modelled / 1e9:.6f}", f"{error:.4f}"])
+                                 f"{modelled / 1e9:.6f}", f"{error:.4f}",
+                                 "" if unseen is None else f"{round(unseen, 4) + 0.0:.4f}"])
 
     print(f"worst band at {model_table.CHECK_VTUNE:g} V: {freq_error[1]}; worst leave-one-out "
           f"point: band {loo_error[1][0]} at {loo_error[1][1]:g} V")

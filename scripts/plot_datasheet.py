@@ -91,8 +91,13 @@ def plot_phase_noise(spec, output, label):
         curve = [measure.leeson_dbc(CARRIER, offset, found["q_loaded"], found["noise_factor"],
                                     found["amplitude_v"], found["r_parallel_ohm"], TEMPERATURE[corner])
                  for offset in offsets]
-        axis.semilogx(offsets, curve, linewidth=1.0, label=f"{corner} ({found['leeson_dbc']:.1f} at 1 MHz)")
+        line, = axis.semilogx(offsets, curve, linewidth=1.0,
+                              label=f"{corner} ({found['leeson_dbc']:.1f} at 1 MHz)")
+        axis.plot([1e6], [found["total_dbc"]], marker="o", markersize=4, color=line.get_color(),
+                  linestyle="none")
     axis.plot([1e6], [-108], marker="x", color="k", linestyle="none", label="limit at 1 MHz")
+    axis.plot([], [], marker="o", markersize=4, color="0.4", linestyle="none",
+              label="with tank-bias FM, at 1 MHz")
     axis.set_xlabel("offset from 3.2 GHz (Hz)", fontsize=8)
     axis.set_ylabel("L (dBc/Hz)", fontsize=8)
     axis.set_title(f"Leeson estimate (thermal region only), pn bench, extracted core, {label}", fontsize=8)
@@ -110,13 +115,16 @@ def plot_model_error(spec, output, label):
             rows = list(csv.DictReader(handle))
         if not rows:
             raise SystemExit(f"no rows in the model points of {corner}")
-        vtune = np.array([float(row["vtune"]) for row in rows])
-        error = np.array([float(row["error_pct"]) for row in rows])
+        unseen = [row for row in rows if row["left_out_error_pct"] != ""]
+        vtune = np.array([float(row["vtune"]) for row in unseen])
+        error = np.array([float(row["left_out_error_pct"]) for row in unseen])
         axis.plot(vtune + 0.01 * (number - 1.5), error, marker="o", markersize=3, linestyle="none",
                   label=corner)
+    axis.axhline(0, color="k", linewidth=0.5)
     axis.set_xlabel("VTUNE (V)", fontsize=8)
     axis.set_ylabel("model error (%)", fontsize=8)
-    axis.set_title(f"model against transistors, every band, model bench, {label}", fontsize=8)
+    axis.set_title(f"model against transistors at points its table leaves out, every band,\n"
+                   f"model bench, extracted core, {label}", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     axis.tick_params(labelsize=7)

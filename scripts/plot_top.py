@@ -22,7 +22,7 @@ divided = data["v(qp)"] - data["v(qn)"]
 figure, (whole, last) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=90)
 whole.plot(t, tank, linewidth=0.4)
 whole.set_ylabel("tank (V)")
-whole.set_title("NESVO top bench at tt (schematic): EN at 0, 1 fC kick at 2 ns", fontsize=9)
+whole.set_title("NESVO top bench at tt (extracted core): EN at 0, 1 fC kick at 2 ns", fontsize=9)
 
 window = t >= t[-1] - 2.0
 last.plot(t[window], tank[window], label="tank OUTP-OUTN")

@@ -155,6 +155,9 @@ amplitude is under 0.2 V or still moves by 2 % is void and fails its row.
 | bias | well_current, bias_stability, body_bias_min, body_bias_max | band 000 oscillating, well current from the PW strap; a 10 uA load step on PW; a 20 mV supply step |
 | stress | device_voltage | bands 000 and 111 at both tuning ends, every terminal of every MOS in the core |
 | tankbias | varactor_junction | VMID and VLO against the supply; varactor junction bias at VTUNE = 1.2 V |
+| model | model_agreement, search | eight band transients with VTUNE stepped through 0.3, 0.4, 0.5, 0.6, 0.75, 0.9 and 1.2 V (12 ns a step) and a kicked start-up, on the extracted core; the table without 0.75 V; the model against the transistors at every point; then Icarus runs the band search against the model for 17 targets from 3.0 to 3.4 GHz |
+| logic | logic_bench, logic_reset | the band search RTL against the model in Icarus on the cases `tests/cases/logic_*.txt`, and the reset test (no corners) |
+| flow | flow_slack_slow, flow_slack_fast, flow_violations | the band search through the stock OpenROAD flow on sky130hd, then OpenSTA at ss_n40C_1v44 and ff_n40C_1v95 with a 5 % derate (no corners) |
 | oppoint, caps, parts | none | design figures (`make report`, schematic) |
 
 The core's own configuration, `signoff/nesvo_core.toml`, runs the gm bench at ss_cold and
@@ -202,6 +205,14 @@ Wall time per bench and corner in the CI run, on 8 cores (the whole `.ci/run` to
 | `doc/design_review.rst` | the reviews' findings and what covers each |
 | `doc/design_notes.md` | design failures met on the way, with cause and fix |
 | `doc/crossings.md` | the figures of `make crossings` |
+| `doc/datasheet.md` | the datasheet, with its plots from `scripts/plot_datasheet.py` (`make datasheet`) |
+| `model/nesvo_model.sv` | the real-number model of the VCO |
+| `rtl/nesvo_band_search.sv` | the band search |
+| `tb/nesvo_logic_tb.sv`, `tb/nesvo_reset_tb.sv` | the logic bench and the reset test |
+| `tb/nesvo_model_search_tb.sv` | the band search against a corner's model, run by the model bench |
+| `scripts/model_bench.py`, `scripts/nesvo_model_table.py` | the model bench: transistor runs, table, comparison and search judgement |
+| `scripts/logic_bench.py` | runs Icarus on the logic cases and the reset test, and prints their figures |
+| `flow/` | the OpenROAD flow script, its configuration and constraints, the STA and route checks, and the report reader |
 
 `benches/caps.sp` is written by `scripts/make_caps_deck.py`.
 

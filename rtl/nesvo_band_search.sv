@@ -1,8 +1,9 @@
 // Picks the NESVO band code nearest a target frequency while VTUNE is held at 0.75 V. We count
 // VCO/64 over windows of 256 reference cycles and binary-search the code from the MSB, then
-// measure the result c and the next band down in frequency (c+1) over eight windows each and
-// keep the nearer. The counter's VCO/64 domain is held in reset whenever no search runs, and a
-// window with no answer after 300 reference cycles ends the search with a fault.
+// measure the result c and the next band down in frequency (c+1) over one window of eight
+// times that length each and keep the nearer. The counter's VCO/64 domain is held in reset
+// whenever no search runs, and a window with no answer 300 reference cycles after it opened
+// (2092 for a long window) ends the search with a fault.
 module nesvo_band_search #(
   parameter int SETTLE_CYCLES = 400,
   parameter int WINDOW_CYCLES = 256,
@@ -21,9 +22,12 @@ module nesvo_band_search #(
   output logic [12:0] count
 );
 
-  localparam int TIMER_MAX = (SETTLE_CYCLES > TIMEOUT_CYCLES) ? SETTLE_CYCLES : TIMEOUT_CYCLES;
+  localparam int LONG_CYCLES = 8 * WINDOW_CYCLES;
+  localparam int ANSWER_CYCLES = TIMEOUT_CYCLES - WINDOW_CYCLES;
+  localparam int TIMER_MAX = (SETTLE_CYCLES > LONG_CYCLES + ANSWER_CYCLES) ?
+                             SETTLE_CYCLES : LONG_CYCLES + ANSWER_CYCLES;
   localparam int TIMER_WIDTH = $clog2(TIMER_MAX + 1);
-  localparam logic [10:0] WINDOW_FULL = 11'h7ff;
+  localparam logic [12:0] WINDOW_FULL = 13'h1fff;
 
   typedef enum logic [1:0] {IDLE, SETTLE, WINDOW, ANSWER} state_t;
   typedef enum logic [1:0] {BINARY, OWN, NEIGHBOUR} stage_t;
@@ -67,8 +71,8 @@ module nesvo_band_search #(
   // side reads it without a synchroniser once the toggle has crossed.
   logic        window_ref;
   logic        window_meta, window_sync, window_last;
-  logic [10:0] edges;
-  logic [10:0] result;
+  logic [12:0] edges;
+  logic [12:0] result;
   logic        valid_toggle;
 
   always_ff @(posedge vco_div64 or negedge rst_vco_n) begin
@@ -85,10 +89,10 @@ module nesvo_band_search #(
       window_last <= window_sync;
 
       if (window_sync && !window_last) begin
-        edges <= 11'd1;
+        edges <= 13'd1;
         result <= '0;
       end else if (window_sync && edges != WINDOW_FULL) begin
-        edges <= edges + 11'd1;
+        edges <= edges + 13'd1;
       end
 
       if (!window_sync && window_last) begin
@@ -128,27 +132,25 @@ module nesvo_band_search #(
   logic [TIMER_WIDTH-1:0] timer;
   logic [1:0]             trial_bit;
   logic [2:0]             saved_band;
-  logic [2:0]             windows_left;
-  logic [13:0]            sum;
-  logic [13:0]            own_sum;
+  logic [12:0]            own_count;
 
-  logic [13:0] total;
-  logic [12:0] total_clipped;
   logic        keep_bit;
   logic [2:0]  decided;
-  logic signed [14:0] own_offset, neighbour_offset;
-  logic [14:0]        own_error, neighbour_error;
+  logic signed [13:0] own_offset, neighbour_offset;
+  logic [13:0]        own_error, neighbour_error;
+  logic [TIMER_WIDTH-1:0] window_last_cycle, answer_last_cycle;
 
-  // Eight saturated windows add up to at most 16376, so the sum itself cannot overflow.
+  // target counts a long window, so one count of a short window weighs eight
   always_comb begin
-    total = sum + 14'(result);
-    total_clipped = (total > 14'h1fff) ? 13'h1fff : 13'(total);
-    keep_bit = {result, 3'b000} >= {1'b0, target};
+    keep_bit = {result, 3'b000} >= {3'b000, target};
     decided = keep_bit ? band : (band & ~(3'b001 << trial_bit));
-    own_offset = $signed({1'b0, own_sum}) - $signed({2'b00, target});
-    neighbour_offset = $signed({1'b0, total}) - $signed({2'b00, target});
-    own_error = (own_offset < 0) ? 15'(-own_offset) : 15'(own_offset);
-    neighbour_error = (neighbour_offset < 0) ? 15'(-neighbour_offset) : 15'(neighbour_offset);
+    own_offset = $signed({1'b0, own_count}) - $signed({1'b0, target});
+    neighbour_offset = $signed({1'b0, result}) - $signed({1'b0, target});
+    own_error = (own_offset < 0) ? 14'(-own_offset) : 14'(own_offset);
+    neighbour_error = (neighbour_offset < 0) ? 14'(-neighbour_offset) : 14'(neighbour_offset);
+    window_last_cycle = (stage == BINARY) ? TIMER_WIDTH'(WINDOW_CYCLES - 1)
+                                          : TIMER_WIDTH'(LONG_CYCLES - 1);
+    answer_last_cycle = window_last_cycle + TIMER_WIDTH'(ANSWER_CYCLES);
   end
 
   always_ff @(posedge clk_ref or negedge rst_ref_n) begin
@@ -159,9 +161,7 @@ module nesvo_band_search #(
       timer <= '0;
       trial_bit <= 2'd2;
       saved_band <= 3'b011;
-      windows_left <= '0;
-      sum <= '0;
-      own_sum <= '0;
+      own_count <= '0;
       window_ref <= 1'b0;
       vco_clear <= 1'b1;
       band <= 3'b011;
@@ -200,7 +200,7 @@ module nesvo_band_search #(
         end
 
         WINDOW: begin
-          if (timer == TIMER_WIDTH'(WINDOW_CYCLES - 1)) begin
+          if (timer == window_last_cycle) begin
             window_ref <= 1'b0;
             state <= ANSWER;
           end
@@ -211,7 +211,7 @@ module nesvo_band_search #(
             timer <= '0;
             case (stage)
               BINARY: begin
-                count <= {2'b00, result};
+                count <= result;
                 if (trial_bit != 2'd0) begin
                   band <= decided | (3'b001 << (trial_bit - 2'd1));
                   trial_bit <= trial_bit - 2'd1;
@@ -219,8 +219,6 @@ module nesvo_band_search #(
                 end else begin
                   band <= decided;
                   stage <= OWN;
-                  sum <= '0;
-                  windows_left <= 3'd7;
                   if (decided == band) begin
                     window_ref <= 1'b1;
                     state <= WINDOW;
@@ -231,22 +229,14 @@ module nesvo_band_search #(
               end
 
               OWN: begin
-                if (windows_left != 3'd0) begin
-                  sum <= total;
-                  windows_left <= windows_left - 3'd1;
-                  window_ref <= 1'b1;
-                  state <= WINDOW;
-                end else if (band == 3'b111) begin
-                  count <= total_clipped;
+                count <= result;
+                if (band == 3'b111) begin
                   busy <= 1'b0;
                   done <= 1'b1;
                   vco_clear <= 1'b1;
                   state <= IDLE;
                 end else begin
-                  count <= total_clipped;
-                  own_sum <= total;
-                  sum <= '0;
-                  windows_left <= 3'd7;
+                  own_count <= result;
                   band <= band + 3'd1;
                   stage <= NEIGHBOUR;
                   state <= SETTLE;
@@ -254,24 +244,17 @@ module nesvo_band_search #(
               end
 
               NEIGHBOUR: begin
-                if (windows_left != 3'd0) begin
-                  sum <= total;
-                  windows_left <= windows_left - 3'd1;
-                  window_ref <= 1'b1;
-                  state <= WINDOW;
-                end else begin
-                  count <= total_clipped;
-                  if (own_error <= neighbour_error) band <= band - 3'd1;
-                  busy <= 1'b0;
-                  done <= 1'b1;
-                  vco_clear <= 1'b1;
-                  state <= IDLE;
-                end
+                count <= result;
+                if (own_error <= neighbour_error) band <= band - 3'd1;
+                busy <= 1'b0;
+                done <= 1'b1;
+                vco_clear <= 1'b1;
+                state <= IDLE;
               end
 
               default: state <= IDLE;
             endcase
-          end else if (timer >= TIMER_WIDTH'(TIMEOUT_CYCLES - 1)) begin
+          end else if (timer >= answer_last_cycle) begin
             band <= saved_band;
             fault <= 1'b1;
             busy <= 1'b0;

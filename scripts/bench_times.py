@@ -9,8 +9,9 @@ spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/nesvo/spec")
 if not spec.is_dir():
     sys.exit(f"no run folders under {spec}")
 
+# a deck's run starts with its run.sp, a command bench's with its command.log.cmd
 times = {}
-for deck in sorted(spec.glob("*/*/run.sp")):
+for deck in sorted(list(spec.glob("*/*/run.sp")) + list(spec.glob("*/*/command.log.cmd"))):
     run = deck.parent
     corner = next((name for name in sorted(CORNERS, key=len, reverse=True)
                    if run.name == name or run.name.startswith(name + "_")), None)

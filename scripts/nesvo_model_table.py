@@ -11,7 +11,7 @@ TABLE_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.9, 1.2)
 CHECK_VTUNE = 0.75
 INTERIOR_VTUNE = (0.4, 0.5, 0.6, 0.9)
 
-# one count of the search: a single window of 256 reference cycles, and the sum of eight
+# one count of the search: a window of 256 reference cycles, and the long window of eight times that
 REFERENCE_HZ = 25e6
 WINDOW_CYCLES = 256
 SINGLE_COUNT_HZ = REFERENCE_HZ / WINDOW_CYCLES * 64
@@ -231,7 +231,7 @@ def worst_error(pairs):
 
 
 def target_codes(low=3.0e9, high=3.4e9, step=25e6):
-    """Search targets as (Hz, code), the code being the count of VCO/64 edges in eight windows."""
+    """Search targets as (Hz, code), the code being the count of VCO/64 edges in a long window."""
     count = int(round((high - low) / step))
     if count < 0 or not math.isclose(low + count * step, high, rel_tol=1e-9):
         raise MeasurementError(f"{low} to {high} Hz is not a whole number of {step} Hz steps")
@@ -251,8 +251,8 @@ def judge_search(search, target_hz, centre, table):
 
     centre holds the model's frequency of every band at the check point. The chosen band may be
     farther from the target than the nearest band by one count of the comparison that chose
-    between them: the eight-window count when both were measured over eight windows (held for
-    at least eight windows), otherwise a single window's count. The target must also lie in the
+    between them: the long window's count when both were measured over it (held for at least
+    eight short windows), otherwise a short window's count. The target must also lie in the
     chosen band's range over the table's tuning points.
     """
     if search["timeout"]:

@@ -87,8 +87,8 @@ module nesvo_logic_tb;
         kind = "one window";
       end else begin
         expected = band_mhz[band_before] / SUM_MHZ;
-        tolerance = 8;
-        kind = "eight windows";
+        tolerance = 1;
+        kind = "long window";
         summed[band_before] = 1;
       end
       check($rtoi($floor(expected + 0.5)) - tolerance <= count
@@ -119,7 +119,7 @@ module nesvo_logic_tb;
 
   // Locked-row rule
   // The chosen band may be worse than the nearest by one count of the comparison that chose
-  // it, which is the eight-window sum only when both bands were summed in this search.
+  // it, which is the long window only when both bands were measured over it in this search.
   task automatic check_band(input real target_mhz, input string name);
     real actual_mhz;
     real chosen_error, nearest_error, allowance;

@@ -552,14 +552,29 @@ reached within 10 fs.
 every 32 half-periods of the tank clock, which is VCO/32. It now takes 64, and
 `tests/test_logic_bench.py` checks div64 against the table's frequency over 2 us.
 
+**Eight separate windows could choose the farther band.** After the range was recentred, the
+model bench at ff_hot chose band 001 for 3.375 GHz, 47.63 MHz away, where band 010 was 45.57 MHz
+away, 2.6 counts nearer at 0.78 MHz a count (search row, CI run of commit c6cab0a). The last
+comparison summed eight windows of 256 reference cycles, each opened afresh, so each window
+carried its own quantisation of up to one count and a sum could be off by up to eight. The two
+bands' sums sit on opposite sides of the target, so a shared rounding moves the decision
+threshold by twice as much. The last comparison now counts each of the two bands over one
+continuous window of 2048 reference cycles, whose count is within one of f / 0.78125 MHz, and
+the logic bench holds every long-window count to that. Two independent counts can still move
+the decision by up to two counts, so a target whose two bands differ by between one and two
+counts can in principle still be called a miss by the search row. The time-out now runs from
+the window's opening to 44 reference cycles after it closes, which is the 300 cycles of a short
+window. The counter and the count output are 13 bits.
+
 **A short window hides in the band checks.** With a window of 255 cycles every count is 0.4 %
 low in every band alike, so the binary decisions and the last comparison barely move. Over the
 32 searches of the logic cases that end normally, only the two at 3.3 GHz chose the wrong band
 (001 for 010).
-The logic bench therefore also checks every count against the model's frequency (one window
-within one count of f / 6.25 MHz, a sum of eight within eight counts of f / 0.78125 MHz), and
-with the planted 255-cycle window it reports 147 failures, 145 of them counts, against 0 on the
-real RTL (logic bench, model table `tests/cases/logic_table_tt.txt`).
+The logic bench therefore also checks every count against the model's frequency (a short
+window within one count of f / 6.25 MHz, a long window within one count of f / 0.78125 MHz), and
+with the planted 255-cycle window it reports 138 failures, 136 of them counts, against 0 on the
+real RTL (logic bench at tt, model table `tests/cases/logic_table_tt.txt`, scratch runs on the
+RTL with the long window). With eight separate windows it had reported 147, 145 of them counts.
 
 ## Model bench
 

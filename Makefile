@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim report crossings layout extract layout-picture flow flow-picture datasheet plots test unit signoff pending clean
+.PHONY: all deps tools sim report crossings layout extract layout-picture flow flow-picture datasheet plots results test unit signoff pending clean
 
 all: sim
 
@@ -83,6 +83,11 @@ plots:
 datasheet:
 	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out doc --label "$(PLOT_LABEL)"
 
+# results tables of the last signoff run, for the datasheet
+results:
+	$(PYTHON) scripts/results_table.py signoff/nesvo.toml $(SPEC_RUNS)/values.csv
+	$(PYTHON) scripts/results_table.py signoff/nesvo_core.toml build/signoff/nesvo_core/spec/values.csv
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
@@ -99,9 +104,10 @@ signoff: tools
 
 pending:
 	@echo "== signoff/pending"
-	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending
+	@test -f signoff/pending || { echo "missing: signoff/pending"; exit 1; }
+	@grep -vE '^[[:space:]]*(#|$$)' signoff/pending || echo "(nothing open)"
 
-test: unit extract signoff plots
+test: unit extract signoff plots results
 
 clean:
 	rm -rf build

@@ -78,8 +78,11 @@ nothing simulated at the time.
    * - R6
      - Search: a target within one count of a band midpoint is decided by counter phase.
      - serious
-     - Last comparison over eight windows; a miss is counted only beyond one count of the
-       comparison that chose the band.
+     - Last comparison between the result and its lower neighbour over a window eight times as
+       long (0.78 MHz a count); a miss is counted only beyond one count of the comparison that
+       chose the band. The first RTL summed eight separate windows, whose quantisation added
+       up, and chose the farther band by 2.6 counts at ff_hot once the range was recentred (CI
+       run of commit c6cab0a). Each band is now counted over one continuous window.
      - Model bench, ``search`` row at every corner (@@SEARCH@@), and the logic bench cases
        at band midpoints (``tests/cases/logic_midpoints.txt``) in ``logic_bench``
        (@@LOGIC@@).
@@ -210,11 +213,11 @@ block on its schematic, unless another run is named.
      - serious
      - A floor-plan estimate of 60 fF a side until the layout existed. The drawn floor plan keeps
        OUTP and OUTN on short met4 buses (116 fF of wiring each), and the fixed MIM was
-       then cut from 9.5 to 6.5 um to recentre on the extraction.
-     - ``tune`` on the extracted core: 3.4789 GHz at the top (ss_hot) and 2.8525 GHz at the
-       bottom (ff_hot), at least 2 % inside the range at every corner. At the fs_hot crossing the
-       top is 3.4219 GHz, inside the range but short of the 2 % aim (``doc/crossings.md``,
-       pending as ``crossing_range_margin``).
+       then cut from 9.5 to 6.5 um, and later to 5.25 um, to recentre on the extraction.
+     - ``tune`` on the extracted core: @@C4_TOP@@ at the top and @@C4_BOTTOM@@ at the
+       bottom, at least 2 % inside the range at every corner. At the fs_hot crossing the top is
+       3.4907 GHz, 2.7 % above 3.4 GHz (``make crossings`` on commit c6cab0a,
+       ``doc/crossings.md``).
    * - C5
      - Start-up without its stimulus: the tank already holds 6 to 19 uV before the kick, and
        t90 passes with the kick removed.
@@ -222,9 +225,11 @@ block on its schematic, unless another run is named.
      - The startup run is void above 10 uV across the tank between enable and the kick, or when
        the two kick polarities differ by more than 0.5 ns; the worse polarity is printed.
      - ``tests/test_posts_bias.py`` (a seeded start voids). On the first extracted floor plan
-       every corner was void (83 uV to 5 mV before the kick). With the core drawn as mirror
-       images the run holds 2.1 uV at ss_cold (t90 7.44 ns) and 6.8 uV at ss_hot (9.87 ns), but
-       25 uV at tt and 33 uV at ff_hot, where it is void. ``startup_time`` is pending.
+       every corner was void (83 uV to 5 mV before the kick), and with the core drawn as mirror
+       images still at tt (25 uV) and ff_hot (33 uV). The enable inverters are now minimum size,
+       so the tail comes on over 0.5 to 2 ns and no longer rings the tank's common mode into a
+       seed. ``startup`` at every corner: @@C5@@. The run is valid at all six crossings
+       (``doc/crossings.md``).
    * - C6
      - The core could not be drawn as netlisted: M3/M4 at ten fingers have no centroid, ideal
        junction capacitors sat in the drawn cell, and the well current probed devices inside it.
@@ -270,8 +275,8 @@ block on its schematic, unless another run is named.
      - serious
      - Replica reference on the always-on bias.
      - ``startup`` bench cycles EN (high, low for 60 ns, high) and prints PW at the kick against
-       its settled value: within 1.4 % at every corner. The tail itself is 5 to 49 % low at the
-       kick after the cycle (``tail_after_en_cycle`` in ``signoff/pending``).
+       its settled value: @@F2@@. The tail is well short of its current at the kick after the
+       soft enable (see R2), and EN must stay low for at least 60 ns before it rises again.
    * - F3
      - An on switch's channel dips below VSS, and static inverters see the full supply.
      - serious

@@ -715,3 +715,77 @@ Height alone could not get there, because a plate lower than about 0.4 um leaves
 its via3. Note that OUTN's own figure moves when the plates get narrower (0.07 fF for each
 0.5 um of half-width), because the plates screen part of the bottom plate's fringe. The two
 nets must therefore be read together. Every other mirrored pair against OUTP and OUTN is as it was.
+
+## Follower current
+
+The body-bias follower is now pulled up by a PMOS current source instead of its 18k resistor. A
+12.5 uA unit of the IBIAS mirror (xmpbias_n) feeds a pfet_01v8_lvt diode (xmpbias_d), and two
+sources share its gate. xmpwsrc gives the follower 25 uA, twice the copy's current for twice its
+width. xmrefsrc puts the copy's 12.5 uA back into ref, so the divider no longer carries it. The
+divider went from 46/33 um to 51/28 um (top/bottom leg), the same total length and current. The
+figures below are from `signoff sim` with `-j 1` on the extracted core of 5eb7d79 (`make
+extract`), with the bias block on its schematic, and "before" is that commit as it stands. The
+operating-point figures come from trial runs of the bias bench's netlists with one `op` in place
+of its transients.
+
+**The follower did not run at its copy's current density.** With the resistor, the follower's
+current followed VDD less PW and the res corner, from 23.7 uA at ff_hot_lv_high to 30.5 uA at
+ss_hot_lv_low, while the copy's sink held 10.3 to 13.4 uA for half the width. The follower's VSG
+therefore sat 14 mV under its copy's at ff_hot_lv_high and 20 mV over it at ss_hot_lv_low. The
+copy's own current added a second term, because it was drawn from the divider tap and took
+about 55 mV (res low) to 68 mV (res high) off ref. Both terms lower PW at res high. Together they
+put the running VBS at ff_hot_lv_high 35 mV under ff_hot_lv_low, which differs from it only in
+the passives (`bias` bench).
+
+**The current sources are low-threshold devices.** A pfet_01v8 diode at W/L 8 needed 1.05 to
+1.24 V of VSG and left the drain of its NMOS unit at 0.26 V at ss_cold, against 0.76 V with the
+pfet_01v8_lvt diode at W/L 16. At that size the sources need 0.14 to 0.21 V of VDSAT and keep at
+least 0.47 V across them at every corner. What is left of the follower's error comes from
+its drain, which sits at VSS while the copy is a diode. Its VSG now ranges from 11 mV under the
+copy's (ff_hot) to 1 mV over it (ss_cold). The larger error at ff_hot is welcome, because that
+corner bounds the well current.
+
+**Attempt 1 met every aim.** This is the only attempt we ran on the benches. The running VBS is
+vbs_min_v of the `bias` bench (vbs_max_v is within 0.5 mV of it at every corner), and the well
+current is well_current_ua at 100 C. The crossings rows use crossings/nesvo_crossings.toml.
+
+| bias bench (config, corner) | VBS before (V) | VBS after (V) | well current before (uA) | well current after (uA) |
+|---|---|---|---|---|
+| signoff/nesvo.toml, tt | 0.2266 | 0.2289 | 0.2848 | 0.4104 |
+| signoff/nesvo.toml, ss_cold | 0.2475 | 0.2489 | | |
+| signoff/nesvo.toml, ss_hot | 0.2293 | 0.2454 | 0.2427 | 0.3997 |
+| signoff/nesvo.toml, ff_hot | 0.2127 | 0.2203 | 0.5615 | 0.6911 |
+| crossings, ss_cold_hv | 0.2272 | 0.2291 | | |
+| crossings, ff_hot_lv_low | 0.2208 | 0.2291 | 0.3666 | 0.4689 |
+| crossings, ff_hot_lv_high | 0.1860 | 0.2236 | 0.1151 | 0.3378 |
+| crossings, fs_hot_lv_high | 0.2211 | 0.2425 | 0.2053 | 0.3954 |
+| crossings, ss_hot_lv_low | 0.2605 | 0.2503 | 0.6244 | 0.5003 |
+| crossings, tt_cold | 0.2306 | 0.2294 | | |
+
+The well current at tt comes from the row's own run at tt and 100 C, where the running VBS moved
+from 0.2091 to 0.2219 V. The spread of the running VBS fell from 75 mV to 30 mV, and the largest
+vbs_max_v is now 0.2504 V (ss_hot_lv_low). The largest load-step overshoot is 2.359 % at
+fs_hot_lv_high (2.302 % at ss_hot among the sign-off corners), against 1.697 % before. PW now
+moves by 41 to 47 mV on the 10 uA step, against 32 to 41 mV with the resistor.
+
+Note that ff_hot now has both the lowest running VBS and the largest well current, so a retrim
+of the divider only trades one margin for the other. Another 5 mV would give 25 mV over the
+0.2 V of body_bias_min and, at 2.5 times per 30 mV, take ff_hot to the 0.8 uA we aim for. We kept
+20 mV and 0.69 uA.
+
+| bench, corner (signoff/nesvo.toml) | figure | before | after |
+|---|---|---|---|
+| startup, tt | tank before the kick, both polarities | 5.789 uV | 5.789 uV |
+| startup, tt | t90, positive and negative kick | 7.084, 7.087 ns | 7.085, 7.088 ns |
+| startup, tt | PW at the kick against settled | -0.15 % | 0.01 % |
+| startup, ss_cold | tank before the kick, both polarities | 2.043 uV | 2.043 uV |
+| startup, ss_cold | t90, positive and negative kick | 10.719, 10.731 ns | 10.72, 10.732 ns |
+| startup, ss_cold | PW at the kick against settled | 0 % | 0.21 % |
+| power, tt | total_mw | 12.000 mW | 12.019 mW |
+
+**Both planted faults are still caught.** Their patches were rewritten for the new lines. With
+the top leg of the divider at 25.5 um (`fbb_divider_halved`), PW rose by 0.117 V at ff_hot and
+well_current read 7.273 uA, while the running VBS (0.3132 to 0.315 V) stayed inside the body-bias
+rows. With the follower's gate on ref (`follower_gate_on_ref`), PW rose by 0.424 V at ss_cold
+and body_bias_max read 0.5583 V. Both are `bias` bench runs on a patched copy of the final
+design.

@@ -15,11 +15,12 @@ deps:
 
 # tools the benches and checks call; a missing one fails here, never later as a skip
 tools:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff magic netgen iverilog vvp yosys openroad sta; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A under PDK_ROOT"; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "missing: the klayout module in $(PYTHON_EXE)"; exit 1; }
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || { echo "missing: OpenROAD-flow-scripts under FLOW_HOME"; exit 1; }
 
 # main job: the whole circuit at tt, with a plot of its outputs
 sim: deps tools

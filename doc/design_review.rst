@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
 plan. Each finding below names the case that breaks the plan, how the plan or the design
 answers it, and the test or run that covers it. Figures are from the schematic (no layout is
 drawn yet) and come from the CI run (``bash .ci/run`` on a clean clone of commit f455aad)
-unless another run is named. A run marked "not yet run" belongs to a part that
-is not built, and its row stands in ``signoff/pending``.
+unless another run is named. Rows R2, R6 to R8, N1 and N3 now name the CI run of commit
+0b2cf2d (``bash .ci/run`` on a clean clone with an empty HOME), on the extracted core.
 
 The second group (N1 to N3) came from a later reading of the plan and the specification, with
 nothing simulated at the time.
@@ -43,7 +43,9 @@ nothing simulated at the time.
        The enable inverters were later made minimum size so that the enable edge stops seeding
        the drawn tank (see C5), and the tail now comes on 0.5 to 2 ns after EN, so at the kick
        it is well short of its final current by design. VG, VGX and PW stay within
-       @@R2_BIAS@@ at the kick, and ``startup_time`` is @@R2_T90@@ (CI run, extracted core).
+       1.5 % (VGX 1.49 % at ss_hot, PW 1.03 % and VG 0.87 % at ff_hot) at the kick, and
+       ``startup_time`` is 10.73 ns worst (ss_cold), the tail 89 to 100 % short at tt and the
+       slow corners and 4.5 % at ff_hot (CI run, extracted core).
    * - R3
      - Range at ss: the plan left too little capacitance for the off switches and the varactor
        minimum, so the top band reached only 3.35 GHz with the capacitors high.
@@ -83,9 +85,10 @@ nothing simulated at the time.
        chose the band. The first RTL summed eight separate windows, whose quantisation added
        up, and chose the farther band by 2.6 counts at ff_hot once the range was recentred (CI
        run of commit c6cab0a). Each band is now counted over one continuous window.
-     - Model bench, ``search`` row at every corner (@@SEARCH@@), and the logic bench cases
+     - Model bench, ``search`` row at every corner (0 misses at tt, ss_cold, ss_hot and ff_hot,
+       17 targets each), and the logic bench cases
        at band midpoints (``tests/cases/logic_midpoints.txt``) in ``logic_bench``
-       (@@LOGIC@@).
+       (0 failures in 34 cases and 229 checks).
    * - R7
      - Band search with a stopped VCO/64 clock: the reference side waits forever or reads a
        stale count, and the code wraps at its ends.
@@ -94,14 +97,16 @@ nothing simulated at the time.
        time-out with a fault output, asynchronous reset of the VCO/64 domain, ends held.
      - Logic bench cases (``logic_stopped``, ``logic_dead``, ``logic_ends`` in
        ``tests/cases``) in ``logic_bench`` and the Icarus reset test ``logic_reset``
-       (@@RESET@@). The planted fault ``window_255`` is caught by ``logic_bench``.
+       (0 unknown outputs; 0 logic bench failures). The planted fault ``window_255`` is caught
+       by ``logic_bench``.
    * - R8
      - Model bench CPU time: forty transients long enough for start-up take 1000 ns a corner.
      - serious
      - One run a band with VTUNE stepped, plus one kicked start-up.
      - The model bench runs one transient a band with VTUNE stepped through seven levels,
        12 ns a step, and one kicked start-up: 702 ns of simulated time a corner, about twice
-       the plan's 360 ns, because each step must outlast the VTUNE settling. @@R8_TIME@@
+       the plan's 360 ns, because each step must outlast the VTUNE settling. The model bench
+       took 249 to 267 s a corner in the CI run of commit 0b2cf2d, and the whole CI 928 s.
    * - R9
      - Amplitude: (2/pi)·I·R gives about 0.65 V, not 1.0 V, which leaves the stretch phase
        noise about 1 dB.
@@ -136,7 +141,8 @@ nothing simulated at the time.
        is split about 0.75 V differently from the case; the split is measured when the model
        bench steps VTUNE.
      - The model bench counts any target from 3.0 to 3.4 GHz outside the chosen band's 0.3 to
-       1.2 V range as a miss in ``model.search_misses`` (``search`` row, @@SEARCH@@), and
+       1.2 V range as a miss in ``model.search_misses`` (``search`` row, 0 misses at tt,
+       ss_cold, ss_hot and ff_hot, 17 targets each), and
        ``tests/test_model_bench.py`` holds a case where only that rule fails. The split about
        0.75 V on transistors is the ``tuning_split`` row (see C3).
    * - N2
@@ -156,7 +162,8 @@ nothing simulated at the time.
      - The VCO/64 counter, window synchroniser and valid toggle are reset asynchronously after
        each time-out and at each search start, with synchronised release.
      - Stop-and-restart sequence in the logic bench (``tests/cases/logic_restart.txt``,
-       ``logic_bench``, @@LOGIC@@). The bench alone does not prove the reset: a trial copy with
+       ``logic_bench``, 0 failures in 34 cases and 229 checks). The bench alone does not prove
+       the reset: a trial copy with
        the VCO/64 reset removed still passed it. The reset rests on the RTL's structure (the
        VCO/64 domain is held in reset whenever no search runs), which no bench case
        tells apart from its absence.
@@ -168,8 +175,8 @@ The landed first cut was read netlist by netlist and re-simulated in scratch cop
 the crossings of the specification's ranges, a device-voltage bench and the tuning curve at six
 points. Its findings C1 to C9 went into the design before the core was drawn, and a later
 reading of those fixes (F1 to F4) corrected some of them. The figures below are from the CI run
-(``bash .ci/run`` on a clean clone of commit 8b38e30), on the extracted core with every other
-block on its schematic, unless another run is named.
+(``bash .ci/run`` on a clean clone of commit 0b2cf2d, empty HOME), on the extracted core with
+every other block on its schematic, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -188,8 +195,8 @@ block on its schematic, unless another run is named.
        per nH, Q = 10 at 3.2 GHz at 27 C and typical metal). The tank inductance rose from 1 to
        1.18 nH, the bank switches widened from 32 to 60 um and the fixed MIM shrank.
      - ``gm`` bench, ``startup_margin`` and the core's ``core_startup_margin`` at ss_cold and
-       ss_hot with 30 samples: 1.707 at ss_hot, mean less 3 sigma (aim 1.8, not reached
-       on the extracted core). The bench prints the coil resistance of each run
+       ss_hot with 30 samples: 1.736 at ss_hot, mean less 3 sigma (the design's own aim of 1.8
+       is not reached on the extracted core). The bench prints the coil resistance of each run
        (``coil_ohm``). ``parts`` in ``make report`` (schematic).
    * - C2
      - Oxide stress in the bank: an off switch at VDD carries the tank swing, 2.50 V gate to
@@ -207,14 +214,14 @@ block on its schematic, unless another run is named.
      - Varactor diffusions at VTUNE, n-well at VMID above the gate's peak, gate at VLO, L of
        0.15 um so the change centres near 0.75 V, W 680 um for a span well over 1.6 steps.
      - ``tune`` at six tuning points in every band, project rows ``tuning_sign`` (0 sign
-       changes) and ``tuning_split`` (at least 1): 1.416 worst (ss_cold).
+       changes) and ``tuning_split`` (at least 1): 1.421 worst (ss_cold).
    * - C4
      - Range after extraction: wiring on the tank nets lowers the top band below 3.4 GHz.
      - serious
      - A floor-plan estimate of 60 fF a side until the layout existed. The drawn floor plan keeps
        OUTP and OUTN on short met4 buses (116 fF of wiring each), and the fixed MIM was
        then cut from 9.5 to 6.5 um, and later to 5.25 um, to recentre on the extraction.
-     - ``tune`` on the extracted core: @@C4_TOP@@ at the top and @@C4_BOTTOM@@ at the
+     - ``tune`` on the extracted core: 3.5514 GHz (ss_hot) at the top and 2.8823 GHz (ff_hot) at the
        bottom, at least 2 % inside the range at every corner. At the fs_hot crossing the top is
        3.4907 GHz, 2.7 % above 3.4 GHz (``make crossings`` on commit c6cab0a,
        ``doc/crossings.md``).
@@ -228,7 +235,9 @@ block on its schematic, unless another run is named.
        every corner was void (83 uV to 5 mV before the kick), and with the core drawn as mirror
        images still at tt (25 uV) and ff_hot (33 uV). The enable inverters are now minimum size,
        so the tail comes on over 0.5 to 2 ns and no longer rings the tank's common mode into a
-       seed. ``startup`` at every corner: @@C5@@. The run is valid at all six crossings
+       seed. ``startup`` at every corner: at most 8.8 uV before the kick (ff_hot), the
+       polarities within 0.012 ns, t90 7.09 ns (tt) to 10.73 ns (ss_cold). The run is valid at
+       all six crossings
        (``doc/crossings.md``).
    * - C6
      - The core could not be drawn as netlisted: M3/M4 at ten fingers have no centroid, ideal
@@ -243,24 +252,27 @@ block on its schematic, unless another run is named.
      - Body bias not forward at ff_hot (-0.23 V at DC), and the divider fault is not caught.
      - serious
      - The follower's reference is a replica of M3 at its current density, fed from the
-       always-on bias. VGX rose to 0.75 VDD to give the tail cascode its headroom.
-     - ``bias`` bench, project rows ``body_bias_min`` and ``body_bias_max``: 0.212 to
-       0.248 V. The window is 0.2 to 0.45 V rather than 0.25 V at the bottom, because the
+       always-on bias. VGX rose to 0.75 VDD to give the tail cascode its headroom. The follower
+       and its level-shift copy are fed from one PMOS mirror, so their VSGs track over supply
+       and res corner (with a resistor pull-up the ff_hot_lv_high crossing read 0.186 V).
+     - ``bias`` bench, project rows ``body_bias_min`` and ``body_bias_max``: 0.220 to
+       0.249 V, and 0.224 to 0.250 V at the six crossings (``doc/crossings.md``). The window is
+       0.2 to 0.45 V rather than 0.25 V at the bottom, because the
        extracted Colpitts sources have twice the schematic's perimeter and ``well_current``
-       (0.548 uA at ff_hot) bounds VBS at 100 C. Faults ``fbb_divider_halved`` (caught by
+       (0.691 uA at ff_hot) bounds VBS at 100 C. Faults ``fbb_divider_halved`` (caught by
        ``well_current``) and ``follower_gate_on_ref`` (caught by ``body_bias_max``).
    * - C8
      - ``bias_stability`` could not fail: a 20 mV supply step into a matched divider.
      - minor
      - A 10 uA load step at PW through the follower; the supply step stays as a second figure.
-     - ``bias`` bench: 1.58 % worst (ss_hot), supply step printed as
+     - ``bias`` bench: 2.30 % worst (ss_hot), supply step printed as
        ``supply_overshoot_pct``.
    * - C9
      - The coupling-inductor mode's conductance and the divided clock gated nothing.
      - minor
      - Project rows on both.
-     - ``lc_mode_conductance`` (at least 0 mS, 11.82 mS worst) and ``divided_phase``
-       (at most 10 degrees, 0.033 degrees worst) at every corner.
+     - ``lc_mode_conductance`` (at least 0 mS, 11.83 mS worst) and ``divided_phase``
+       (at most 10 degrees, 0.035 degrees worst) at every corner.
    * - F1
      - With the n-well at VTUNE, keeping the gate's peak under the well needs a gate bias below
        VSS, and a smaller gate swing leaves the bands apart.
@@ -275,7 +287,8 @@ block on its schematic, unless another run is named.
      - serious
      - Replica reference on the always-on bias.
      - ``startup`` bench cycles EN (high, low for 60 ns, high) and prints PW at the kick against
-       its settled value: @@F2@@. The tail is well short of its current at the kick after the
+       its settled value: within 1.03 % at every corner (ff_hot). The tail is well short of its
+       current at the kick after the
        soft enable (see R2), and EN must stay low for at least 60 ns before it rises again.
    * - F3
      - An on switch's channel dips below VSS, and static inverters see the full supply.

@@ -12,7 +12,10 @@ sized for a Q of 10 at 3.2 GHz at 27 C.
 
 The core (pairs, tank and tail) is drawn by a klayout.db script and every row that the
 specification marks "extracted core" is judged on Magic's extraction of it. The bias blocks,
-the buffer, the inductors and the divider stay schematic.
+the buffer, the inductors and the divider stay schematic. A band search in synthesisable
+SystemVerilog picks the band from VCO/64 and a 25 MHz reference, and a real-number
+SystemVerilog model of the VCO, tabulated from the transistor runs at each corner, stands in for
+the transistors in logic simulation. `doc/datasheet.md` is the datasheet.
 
 ## Block diagram
 
@@ -47,63 +50,81 @@ The varactors' diffusions sit on VTUNE, so the PLL sees a capacitive, slightly l
 
 ## Results
 
-Every figure comes from the CI run (`bash .ci/run` on a clean clone of commit 8b38e30, empty
-HOME), whose `signoff run` printed SIGNOFF OPEN for `signoff/nesvo.toml` and SIGNOFF PASS
-for `signoff/nesvo_core.toml`. "Extracted" means the drawn core from Magic's extraction with
-the other blocks on their schematics; "schematic" rows depend on blocks that are not drawn.
-signoff's own table calls every row of `signoff/nesvo.toml` "met on the schematic" because the
-bias, buffer, inductors and divider have no layout.
+Every figure comes from the CI run of commit 0b2cf2d (`bash .ci/run` on a clean clone, empty
+HOME, 928 s on 8 cores), whose `signoff run` printed SIGNOFF PASS for both `signoff/nesvo.toml`
+and `signoff/nesvo_core.toml`. The tables are written by `scripts/results_table.py`
+(`make results`) from that run's `values.csv`. "Worst" is the value nearest its limit over the
+four corners and "margin" its distance from the limit. "Extracted core" means the drawn core
+from Magic's extraction with the other blocks on their schematics; signoff's own table calls
+these rows "met on the schematic" because the bias, buffer, inductors and divider have no
+layout. The logic bench, reset test and flow run once, listed under tt.
 
-| row | limit | worst (where) | tt | netlist |
-|---|---|---|---|---|
-| function_typical, function: divided over VCO period | 1.98 to 2.02 | 1.9999 (every corner) | 1.9999 | extracted core |
-| range_low | at most 3.0 GHz | 2.8525 GHz (ff_hot) | 2.759 GHz | extracted core |
-| range_high | at least 3.4 GHz | 3.4789 GHz (ss_hot) | 3.606 GHz | extracted core |
-| range_gapless | 0 MHz | 0 MHz | 0 MHz | extracted core |
-| startup_margin (mean less 3 sigma, 30 samples) | at least 1.5 | 1.707 (ss_hot) | | extracted core |
-| core_startup_margin (`signoff/nesvo_core.toml`) | at least 1.5 | 1.707 (ss_hot) | | extracted core |
-| startup_time | at most 20 ns | void at tt and ff_hot (pending); 9.87 ns at ss_hot, 7.44 ns at ss_cold | void | extracted core |
-| phase_noise (Leeson estimate) | at most -108 dBc/Hz | -115.75 dBc/Hz (ss_hot) | -119.83 dBc/Hz | extracted core |
-| buffer_swing at 1.5 V | at least 400 mV | 594.5 mV (ff_hot) | 736.5 mV | extracted core |
-| power at tt | at most 13 mW | | 12.02 mW | extracted core |
-| well_current at 100 C | at most 1 uA | 0.548 uA (ff_hot) | 0.284 uA | extracted core |
-| bias_stability (10 uA load step at PW) | at most 10 % | 1.58 % (ss_hot) | 0.83 % | extracted core |
-| phase_noise_typical (stretch) | at most -115 dBc/Hz | | -119.83 dBc/Hz | extracted core |
-| pushing (stretch) | at most 60 MHz/V | | 33.75 MHz/V | extracted core |
-| device_voltage (project) | at most 2.0 V | 1.957 V (ff_hot) | 1.808 V | extracted core |
-| tuning_sign (project) | 0 sign changes | 0 | 0 | extracted core |
-| tuning_split (project) | at least 1 | 1.416 (ss_cold) | 2.173 | extracted core |
-| varactor_junction (project) | at most 0.3 V forward | 0.233 V (ss_hot) | 0.107 V | extracted core |
-| body_bias_min, body_bias_max (project) | 0.2 to 0.45 V | 0.212 V (ff_hot) to 0.248 V (ss_cold) | 0.227 V | extracted core |
-| lc_mode_conductance (project) | at least 0 mS | 11.82 mS (ff_hot) | 11.97 mS | extracted core |
-| divided_phase (project) | at most 10 degrees | 0.033 degrees (ss_hot) | 0.007 degrees | extracted core |
+| row | limit | worst (where) | margin | tt | netlist |
+|---|---|---|---|---|---|
+| function_typical | at least 1.98 and at most 2.02 | 1.99994 (tt) | +0.01994 | 1.99994 | extracted core |
+| function | at least 1.98 and at most 2.02 | 1.99993 (ff_hot) | +0.01993 | 1.99994 | extracted core |
+| range_low | at most 3 GHz | 2.8823 (ff_hot) | +0.1177 | 2.7893 | extracted core |
+| range_high | at least 3.4 GHz | 3.5514 (ss_hot) | +0.1514 | 3.6737 | extracted core |
+| range_gapless | at most 0 MHz | 0 (tt) | +0 | 0 | extracted core |
+| startup_margin | at least 1.5 | 1.73563 (ss_hot, 3sigma of 30 samples) | +0.2356 |  | extracted core |
+| startup_time | at most 20 ns | 10.732 (ss_cold) | +9.268 | 7.088 | extracted core |
+| phase_noise | at most -108 dBc/Hz | -115.29 (ss_hot) | +7.29 | -119.28 | extracted core |
+| phase_noise_typical (stretch) | at most -115 dBc/Hz | -119.28 (tt) | +4.28 | -119.28 | extracted core |
+| buffer_swing | at least 400 mV | 598.3 (ff_hot vdd=1.5) | +198.3 | 741.2 | extracted core |
+| power | at most 13 mW | 12.019 (tt) | +0.981 | 12.019 | extracted core |
+| pushing (stretch) | at most 60 MHz/V | 33.83 (tt) | +26.17 | 33.83 | extracted core |
+| well_current | at most 1 uA | 0.6911 (ff_hot temp=100) | +0.3089 | 0.4104 | extracted core |
+| bias_stability | at most 10 % | 2.302 (ss_hot) | +7.698 | 1.717 | extracted core |
+| model_agreement | at most 1 % | 0.071 (ss_cold) | +0.929 | 0.0479 | model against the extracted core |
+| search | at most 0 | 0 (tt) | +0 | 0 | model against the extracted core |
+| logic_bench | at most 0 | 0 (tt) | +0 | 0 | RTL and model |
+| logic_reset | at most 0 | 0 (tt) | +0 | 0 | RTL and model |
+| flow_slack_slow | at least 0 ns | 1.541 (tt) | +1.541 | 1.541 | routed layout |
+| flow_slack_fast | at least 0 ns | 0.177 (tt) | +0.177 | 0.177 | routed layout |
+| flow_violations | at most 0 | 0 (tt) | +0 | 0 | routed layout |
+| device_voltage | at most 2 V | 1.9568 (ff_hot) | +0.0432 | 1.8075 | extracted core |
+| tuning_sign | at most 0 | 0 (tt) | +0 | 0 | extracted core |
+| tuning_split | at least 1 | 1.4208 (ss_cold) | +0.4208 | 2.1706 | extracted core |
+| varactor_junction | at most 0.3 V | 0.2327 (ss_hot) | +0.0673 | 0.1064 | extracted core |
+| phase_noise_total | at most -108 dBc/Hz | -110.12 (ss_hot) | +2.12 | -114.68 | extracted core |
+| body_bias_min | at least 0.2 V | 0.2203 (ff_hot) | +0.0203 | 0.2289 | extracted core |
+| body_bias_max | at most 0.45 V | 0.2492 (ss_cold) | +0.2008 | 0.2292 | extracted core |
+| lc_mode_conductance | at least 0 mS | 11.834 (ff_hot) | +11.83 | 12.011 | extracted core |
+| divided_phase | at most 10 deg | 0.035 (ss_hot) | +9.965 | 0.009 | extracted core |
 
-The model, band search, logic and flow rows are not built yet and stand in `signoff/pending`.
-The start-up ratio misses the design's own aim of 1.8 at mean less 3 sigma on the extracted
-core (1.707 at ss_hot; 1.85 on the schematic with its wire-load estimates), though it meets the
-specification's 1.5. The tank coil's met5 resistance is 2.54 Ohm at ss_cold and 3.52 Ohm at
-ss_hot in the gm runs (`coil_ohm`), for 1.18 nH.
+| row | limit | worst (where) | margin | tt | netlist |
+|---|---|---|---|---|---|
+| core_startup_margin | at least 1.5 | 1.73563 (ss_hot, 3sigma of 30 samples) | +0.2356 |  | extracted core |
+
+The start-up ratio meets the specification's 1.5 but not the design's own aim of 1.8 at mean
+less 3 sigma (1.736 at ss_hot on the extracted core). The tank coil's met5 resistance is
+2.54 Ohm at ss_cold and 3.52 Ohm at ss_hot in the gm runs (`coil_ohm`), for 1.18 nH.
 
 The phase noise is a Leeson estimate, not a periodic noise analysis, which ngspice lacks. It
 takes the noise factor from `.noise` of the biased core against the tank's loss, the loaded Q
-and loss from AC with the tail off, and the amplitude from a transient, in the band nearest
-3.2 GHz at 0.75 V. It leaves out the FM from the tank bias nodes, estimated at about
--122 dBc/Hz at 1 MHz (see `signoff/pending`).
+and loss from AC with the tail off, and the amplitude from a transient, in the band that runs
+nearest 3.2 GHz at 0.75 V. The project's row `phase_noise_total` adds the FM from the noise of
+VLO and VMID (their `.noise` densities times their measured frequency sensitivities), which
+costs 4 to 5 dB: -110.1 dBc/Hz at ss_hot against -115.3 dBc/Hz for the Leeson figure alone.
 
-`startup_time` is void at every corner and stands in `signoff/pending`. The run is void when the
-tank holds more than 10 uV before the kick, and on the extracted core the enable edge leaves a
-seed that the running core grows past that before the kick. Both kick polarities still reach
-90 % of the final amplitude well inside 20 ns (7.0 to 9.9 ns over the four corners, the two polarities within 0.05 ns).
+The startup run is valid at every corner: the tank holds at most 8.8 uV before the kick
+(ff_hot), under the 10 uV at which a run is void, and the two kick polarities agree within
+0.012 ns. The enable inverters are minimum size, so the tail comes on over 0.5 to 2 ns after EN
+and is still well short of its current at the kick at tt and the slow corners.
+
+The five planted faults are all caught in this run: `centroid_swap` by LVS of the core,
+`fbb_divider_halved` by `well_current`, `follower_gate_on_ref` by `body_bias_max`,
+`bank_bits_reversed` by `search` through the model, and `window_255` by `logic_bench`.
 
 ### Drawn core
 
 The core is 270.8 um by 892.8 um (241,736 um2) in the CI run's build. It passes the kit's
 KLayout DRC deck and Magic's full rules with no error, and LVS matches 108 devices and 22 ports.
-Extraction (capacitance only) adds 7,179 fF of wiring in all, most of it the bottom plates of
-the large MIMs over the substrate. It adds 116 fF on each of OUTP and OUTN, 79 fF on each
+Extraction (capacitance only) adds 7,125 fF of wiring in all, most of it the bottom plates of
+the large MIMs over the substrate. It adds 115 fF on each of OUTP and OUTN, 79 fF on each
 cross-coupled gate net and 109 fF on each varactor gate net, and these reach the tank almost
 whole through the large series MIMs. The range was recentred on the extraction by cutting the
-fixed MIM from 9.5 to 6.5 um.
+fixed MIM from 9.5 to 6.5 um, and later to 5.25 um for margin at the crossings.
 
 From the tail at the bottom the core stacks the tail mirror and its hold MIMs, the bit drivers,
 then the pairs in their deep n-well (an n-well ring on VDD, two isolated p-wells for PW and
@@ -121,11 +142,13 @@ On a fresh machine two commands do it, from the project's root:
 
 ```
 make sim     # the whole circuit at tt: frequency, amplitude, divided clock, and doc/top_tt.png
-make test    # unit tests, layout and extraction of the core, signoff run on every configuration, the open list
+make test    # unit tests, layout and extraction of the core, signoff run on every configuration,
+             # the open list, the datasheet plots in build/plots and the results tables
 ```
 
 Both install the Python packages of `requirements.txt`. They need ngspice, Magic, Netgen,
-KLayout's Python module (`$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT` and the `signoff`
+KLayout's Python module (`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenSTA and
+OpenROAD-flow-scripts (`$FLOW_HOME`), the sky130A kit under `$PDK_ROOT` and the `signoff`
 command. `signoff` is the project's sign-off tool: only its last line, SIGNOFF PASS, counts as
 signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 `.ci/run` installs what is missing and calls `make test`.
@@ -163,21 +186,26 @@ amplitude is under 0.2 V or still moves by 2 % is void and fails its row.
 The core's own configuration, `signoff/nesvo_core.toml`, runs the gm bench at ss_cold and
 ss_hot with 30 samples for `core_startup_margin`, with DRC, LVS and extraction of the core.
 
-Wall time per bench and corner in the CI run, on 8 cores (the whole `.ci/run` took 3 min 50 s):
+Wall time per bench and corner in the CI run of commit 0b2cf2d, on 8 cores, as printed by
+`scripts/bench_times.py` (the whole `.ci/run` took 928 s; the logic bench and the flow run
+once, listed under tt, and the four faults of `signoff/nesvo.toml` took another 309 s):
 
 | bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| bias | 25 s | 27 s | 23 s | 25 s |
-| buffer | 7 s | 7 s | 7 s | 8 s |
-| gm | 2 s | 41 s | 47 s | 2 s |
-| pn | 6 s | 5 s | 6 s | 5 s |
-| power | 4 s |  |  |  |
-| pushing | 8 s |  |  |  |
-| startup | 60 s | 51 s | 44 s | 57 s |
-| stress | 17 s | 18 s | 16 s | 16 s |
-| tankbias | 6 s | 6 s | 6 s | 6 s |
-| top | 17 s | 13 s | 13 s | 15 s |
-| tune | 128 s | 131 s | 121 s | 120 s |
+| bias | 35 s | 35 s | 34 s | 44 s |
+| buffer | 13 s | 12 s | 11 s | 13 s |
+| flow | 310 s |  |  |  |
+| gm | 3 s | 68 s | 62 s | 3 s |
+| logic | 15 s |  |  |  |
+| model | 267 s | 249 s | 253 s | 252 s |
+| pn | 59 s | 66 s | 59 s | 60 s |
+| power | 8 s |  |  |  |
+| pushing | 14 s |  |  |  |
+| startup | 92 s | 68 s | 67 s | 89 s |
+| stress | 32 s | 31 s | 28 s | 32 s |
+| tankbias | 20 s | 18 s | 13 s | 13 s |
+| top | 17 s | 22 s | 22 s | 21 s |
+| tune | 183 s | 195 s | 185 s | 195 s |
 
 ## Files
 
@@ -213,6 +241,7 @@ Wall time per bench and corner in the CI run, on 8 cores (the whole `.ci/run` to
 | `scripts/model_bench.py`, `scripts/nesvo_model_table.py` | the model bench: transistor runs, table, comparison and search judgement |
 | `scripts/logic_bench.py` | runs Icarus on the logic cases and the reset test, and prints their figures |
 | `flow/` | the OpenROAD flow script, its configuration and constraints, the STA and route checks, and the report reader |
+| `scripts/results_table.py`, `scripts/bench_times.py` | the results and bench-time tables of a signoff run |
 
 `benches/caps.sp` is written by `scripts/make_caps_deck.py`.
 
@@ -228,7 +257,8 @@ Magic's capacitance.
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met: `startup_time` (void on the extracted
-core), the tail's recovery after an enable cycle, the tank bias noise left out of the Leeson
-estimate, and the real-number model, band search RTL with its bench and flow, their two faults
-and the datasheet.
+`signoff/pending` is empty: every row of both configurations is met and every planted fault is
+caught. What remains below the design's own aims is written down in `doc/datasheet.md` and
+`doc/design_notes.md`: the start-up ratio (1.736 against an aim of 1.8), and the reset of the
+band search's VCO/64 domain, which no bench case tells apart from its absence
+(`doc/design_review.rst`, N3).

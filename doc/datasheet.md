@@ -55,12 +55,12 @@ the tank bias stay on while EN is low.
 | clk_ref | input | 25 MHz reference |
 | rst_n | input | asynchronous reset, released in step with clk_ref |
 | start | input | starts a search; VTUNE must then be held at 0.75 V while `hold_vtune` is high |
-| target | input, 13 bits | wanted frequency as a count of VCO/64 over eight windows (f / 0.78125 MHz, 4096 at 3.2 GHz) |
+| target | input, 13 bits | wanted frequency as a count of VCO/64 over a long window of 2048 reference cycles (f / 0.78125 MHz, 4096 at 3.2 GHz) |
 | vco_div64 | input | the chip divider's VCO/64 |
 | band | output, 3 bits | the band code for B2..B0; 011 after reset |
 | hold_vtune, busy, done | output | search in progress, search ended |
-| fault | output | a window got no VCO/64 answer within 300 reference cycles; `band` keeps its last code |
-| count | output, 13 bits | the last sum of eight windows (the lower neighbour's when the search compared two bands) |
+| fault | output | a window got no VCO/64 answer within 300 reference cycles of opening (2092 for a long window); `band` returns to its code from before the search |
+| count | output, 13 bits | the last window's count: a short window's during the binary search, the lower neighbour's long window at the end of a search that compared two bands |
 
 ## Operating conditions
 
@@ -79,16 +79,18 @@ these ranges are run outside CI and recorded in `doc/crossings.md`.
 ## Using it
 
 After EN rises the core starts from whatever seed it has. In the startup bench a 1 fC kick 2 ns
-after EN brings it to 90 % of its final amplitude within @@T90@@ ns at every corner. With
+after EN brings it to 90 % of its final amplitude within 10.8 ns at every corner. With
 minimum-size enable inverters the tail takes 0.5 to 2 ns to come on after EN, which is what
-keeps the enable edge from seeding the tank.
+keeps the enable edge from seeding the tank. EN must stay low for at least 60 ns before it
+rises again: the falling edge takes about 116 mV off the tail cascode's hold node, which
+recovers at under 1 mV/ns, and the startup bench covers only a 60 ns low phase.
 
 To pick a band, hold VTUNE at 0.75 V, set `target` and pulse `start`. The search waits 400
 reference cycles for VLO to settle after each band change, counts VCO/64 over 256 reference
-cycles (one count is 6.25 MHz), decides the code from the MSB down, then compares the result
-with the next band down over eight windows each and keeps the nearer. A search takes
-about 7,000 reference cycles (280 us). After a band change VLO needs about 15 us to settle, which the settle time
-covers.
+cycles (one count is 6.25 MHz), decides the code from the MSB down, then counts the result and
+the next band down over one long window of 2048 reference cycles each (0.78 MHz a count) and
+keeps the nearer. A search takes about 6,900 reference cycles (280 us). After a band change VLO
+needs about 15 us to settle, which the 400-cycle settle covers.
 
 The PLL's charge pump must follow the tuning sign: the frequency falls as VTUNE rises. The
 varactors' diffusions sit on VTUNE, so the loop filter sees a capacitive node with a small leak
@@ -98,9 +100,58 @@ the tuning response follows the fast one by about 0.2 to 0.5 % of the frequency.
 
 ## Results
 
-@@RESULTS_INTRO@@
+Every figure here comes from the CI run of commit 0b2cf2d (`bash .ci/run` on a clean clone
+with an empty HOME, 928 s on 8 cores), in which `signoff run` printed SIGNOFF PASS for both
+`signoff/nesvo.toml` and `signoff/nesvo_core.toml`. The table is written by
+`scripts/results_table.py` (`make results`) from that run's `values.csv`. "Worst" is the value
+nearest its limit over tt, ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 100 C) and ff_hot (1.95 V,
+100 C), "margin" is its distance from the limit in the row's unit, and the tt column gives the
+typical value. In the netlist column, "extracted core" means Magic's extraction of the drawn core
+with its parallel fingers combined, and the bias, tank bias, buffer, inductors and divider on
+their schematics (signoff's own table calls these rows "met on the schematic", because those
+blocks have no layout). The logic bench, reset test and flow have no process corner and run
+once, listed under tt, and well_current is read at 100 C at every corner. Rows marked stretch
+gate nothing. The rows after `flow_violations` are the project's own, from the design review.
 
-@@RESULTS_TABLE@@
+| row | limit | worst (where) | margin | tt | netlist |
+|---|---|---|---|---|---|
+| function_typical | at least 1.98 and at most 2.02 | 1.99994 (tt) | +0.01994 | 1.99994 | extracted core |
+| function | at least 1.98 and at most 2.02 | 1.99993 (ff_hot) | +0.01993 | 1.99994 | extracted core |
+| range_low | at most 3 GHz | 2.8823 (ff_hot) | +0.1177 | 2.7893 | extracted core |
+| range_high | at least 3.4 GHz | 3.5514 (ss_hot) | +0.1514 | 3.6737 | extracted core |
+| range_gapless | at most 0 MHz | 0 (tt) | +0 | 0 | extracted core |
+| startup_margin | at least 1.5 | 1.73563 (ss_hot, 3sigma of 30 samples) | +0.2356 |  | extracted core |
+| startup_time | at most 20 ns | 10.732 (ss_cold) | +9.268 | 7.088 | extracted core |
+| phase_noise | at most -108 dBc/Hz | -115.29 (ss_hot) | +7.29 | -119.28 | extracted core |
+| phase_noise_typical (stretch) | at most -115 dBc/Hz | -119.28 (tt) | +4.28 | -119.28 | extracted core |
+| buffer_swing | at least 400 mV | 598.3 (ff_hot vdd=1.5) | +198.3 | 741.2 | extracted core |
+| power | at most 13 mW | 12.019 (tt) | +0.981 | 12.019 | extracted core |
+| pushing (stretch) | at most 60 MHz/V | 33.83 (tt) | +26.17 | 33.83 | extracted core |
+| well_current | at most 1 uA | 0.6911 (ff_hot temp=100) | +0.3089 | 0.4104 | extracted core |
+| bias_stability | at most 10 % | 2.302 (ss_hot) | +7.698 | 1.717 | extracted core |
+| model_agreement | at most 1 % | 0.071 (ss_cold) | +0.929 | 0.0479 | model against the extracted core |
+| search | at most 0 | 0 (tt) | +0 | 0 | model against the extracted core |
+| logic_bench | at most 0 | 0 (tt) | +0 | 0 | RTL and model |
+| logic_reset | at most 0 | 0 (tt) | +0 | 0 | RTL and model |
+| flow_slack_slow | at least 0 ns | 1.541 (tt) | +1.541 | 1.541 | routed layout |
+| flow_slack_fast | at least 0 ns | 0.177 (tt) | +0.177 | 0.177 | routed layout |
+| flow_violations | at most 0 | 0 (tt) | +0 | 0 | routed layout |
+| device_voltage | at most 2 V | 1.9568 (ff_hot) | +0.0432 | 1.8075 | extracted core |
+| tuning_sign | at most 0 | 0 (tt) | +0 | 0 | extracted core |
+| tuning_split | at least 1 | 1.4208 (ss_cold) | +0.4208 | 2.1706 | extracted core |
+| varactor_junction | at most 0.3 V | 0.2327 (ss_hot) | +0.0673 | 0.1064 | extracted core |
+| phase_noise_total | at most -108 dBc/Hz | -110.12 (ss_hot) | +2.12 | -114.68 | extracted core |
+| body_bias_min | at least 0.2 V | 0.2203 (ff_hot) | +0.0203 | 0.2289 | extracted core |
+| body_bias_max | at most 0.45 V | 0.2492 (ss_cold) | +0.2008 | 0.2292 | extracted core |
+| lc_mode_conductance | at least 0 mS | 11.834 (ff_hot) | +11.83 | 12.011 | extracted core |
+| divided_phase | at most 10 deg | 0.035 (ss_hot) | +9.965 | 0.009 | extracted core |
+
+The drawn core's own configuration passes the kit's KLayout DRC deck and Magic's full rules
+with no error, matches the schematic in LVS, and holds its one row on the extraction:
+
+| row | limit | worst (where) | margin | tt | netlist |
+|---|---|---|---|---|---|
+| core_startup_margin | at least 1.5 | 1.73563 (ss_hot, 3sigma of 30 samples) | +0.2356 |  | extracted core |
 
 ![frequency against VTUNE](datasheet_tuning.png)
 
@@ -126,7 +177,27 @@ A(1 - exp(-t/tau)) after EN, with tau = t90 / ln 10, and the clock runs once it 
 `div64` toggles every 32 half-periods of the tabulated frequency. The full-rate clock on
 CKP/CKN costs 64 times the events and is generated only with `+nesvo_fullrate`.
 
-@@MODEL_TEXT@@
+| corner | error at 0.75 V, worst band (%) | worst error at a left-out point (%) | search misses |
+|---|---|---|---|
+| tt | 0.048 (band 111) | 0.250 (band 111, 0.9 V) | 0 |
+| ss_cold | 0.071 (band 111) | 0.151 (band 000, 0.9 V) | 0 |
+| ss_hot | 0.069 (band 001) | 0.765 (band 001, 0.9 V) | 0 |
+| ff_hot | 0.037 (band 000) | 0.473 (band 100, 0.9 V) | 0 |
+
+At 0.75 V, which the table never holds, the model is within 0.071 % of the transistors in every
+band at every corner (the specification allows 1 %). The model bench also drops each interior
+point (0.4, 0.5, 0.6 and 0.9 V) from the table in turn and compares the model at that point.
+The model is weakest at 0.9 V, where dropping the point leaves a 0.3 V gap between 0.6 and
+1.2 V across the knee of the varactor curve, and the worst of those errors is 0.77 % (ss_hot,
+band 001). With the full table, the interpolation error between points is therefore well under
+that. The table is read about 0.2 to 0.5 % above the tune bench's own runs, because the
+varactor gates settle over about 100 ns after each VTUNE step, and the 0.75 V check carries the
+same lag (see the design notes, "Model bench").
+
+The band search against each corner's model chose the nearest band for all 17 targets from 3.0
+to 3.4 GHz (25 MHz apart), and every chosen band reaches its target between 0.3 and 1.2 V. The
+frequency error at 0.75 V after the search is at most about half a band step (47.5 MHz at tt,
+55.9 MHz at ss_hot, the worst corner), and the PLL's loop takes the rest with VTUNE.
 
 ![model error at every table point](datasheet_model_error.png)
 
@@ -152,16 +223,16 @@ applications", sections 2 and 3, Tables 1 to 3). What we changed for SKY130 and 
 | item | published | NESVO | why |
 |---|---|---|---|
 | frequency | 24.25 GHz | 3.0 to 3.4 GHz in eight bands | the accelerator's core clock; the band bank covers process and temperature |
-| pairs | M1 to M4 50 um / 0.18 um | M1/M2 200 um, M3/M4 100 um, both 0.15 um nfet_01v8 | a ratio of 1.5 at ss_hot at 1.5 V with a Q-10 coil at 3.2 GHz takes about 28 mS from the lower pair |
+| pairs | M1 to M4 50 um / 0.18 um | M1/M2 200 um, M3/M4 100 um, both 0.15 um nfet_01v8 | the lower pair carries the start-up against a Q-10 coil at 3.2 GHz and 1.5 V (gm1 27.8 mS at tt on the first cut, `oppoint` bench, schematic) |
 | supply and bias | VDD 1.5 V, Vb 1.8 V, Vbulk 0.4 V | VDD 1.5 to 1.95 V, VG 0.96 VDD, PW about 0.2 V forward of the Colpitts source | one supply; VG must stay inside it. A fixed 0.4 V bulk would reverse or overdrive the junction over the supply and temperature range, so the follower tracks a replica of M3 |
-| body bias level | 0.4 V | 0.21 to 0.25 V running | the hot well current stays under 1 uA with the drawn source junctions |
+| body bias level | 0.4 V | 0.22 to 0.25 V running | the hot well current stays under 1 uA with the drawn source junctions |
 | tank | L1,2 310 pH, C1,2 282 fF, varactor 93 to 122 fF | Lt 1.18 nH, C1 10 x 10 um MIM, 3-bit MIM bank, 680 um varactors through 3.9 pF | the lower frequency, and a band bank for coverage at every corner |
 | coupling inductors | L3,4 127 pH | Lc 0.4 nH | the SP/XP node capacitance at 3.2 GHz |
-| coupling to the lower pair | cross-coupled from the pair's own nodes | from the opposite tank node through 2.9 pF Cc | taking the gates from XP/XN left a start-up ratio near 1.3 at ss_hot |
+| coupling to the lower pair | gates from the nodes between the pairs | from the opposite tank node through 2.9 pF Cc | taking the gates from XP/XN left a start-up ratio near 1.3 at ss_hot in the plan's review |
 | varactor | MOS varactor, frequency rising with tuning voltage | inversion-mode pfet_01v8, n-well on VMID, diffusions on VTUNE | with the well on VTUNE the gate's swing accumulated the device and reversed the tuning gain below 0.4 V; the sign of the gain is now negative |
-| coil model | ideal in the simulations | lumped L with the kit's met5 resistor, Q 10 at 3.2 GHz and 27 C | the loss follows temperature and the res corner (Q about 6.8 at 100 C, res high) |
-| power, phase noise | 15.92 mW, -120 dBc/Hz at 1 MHz, FoM -195.67 | @@POWER@@ mW at tt with the buffer; @@PN_TT@@ dBc/Hz at 1 MHz (estimate) | a lower frequency and a larger tank at the same Q |
-| area, start-up | 0.335 mm2, about 1 ns | 0.242 mm2 core without inductors; t90 within @@T90@@ ns | |
+| coil model | spiral inductors with an equivalent-circuit model (section 2, Figure 7) | lumped L with the kit's met5 resistor as its loss, Q 10 at 3.2 GHz and 27 C, not drawn | the specification's Q-10 coil; the met5 resistor makes the loss follow temperature and the res corner (Q about 6.8 at 100 C, res high) |
+| power, phase noise | 15.92 mW, -120 dBc/Hz at 1 MHz, FoM -195.67 | 12.02 mW at tt with the buffer; -119.3 dBc/Hz at 1 MHz (Leeson estimate) and -114.7 dBc/Hz with the tank-bias FM; FoM -178.6 from the Leeson figure | a carrier 7.6 times lower, with the buffer's power counted |
+| area, start-up | 0.335 mm2, about 1 ns | 0.242 mm2 core without inductors; t90 within 10.8 ns | |
 
 The measured share of each path at ss_hot, lowest band at 0.3 V (`parts` bench, schematic,
 `make report`): the whole core gives a start-up ratio of 2.026, the cross-coupled path alone

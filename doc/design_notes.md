@@ -653,6 +653,13 @@ counts, and the report parser fails when one of those lines is missing.
 at a load of about 13, and the run used 6.7 min of system time against 15 s in later runs. Every
 later run took 3.5 to 4.5 min, so the flow bench may need more time when CI is busy.
 
+**The long window changed the routed block.** With the last comparison counted over one
+window of 2048 reference cycles, the VCO/64 counter and its result grew from 11 to 13 bits and
+the eight-window adder went away. The die shrank from 151.49 to 140.74 um a side and the logic
+from 1045 to 871 cells, and the worst setup slack at the slow corner fell from 3.87 to 1.70 ns (hold
+1.54 ns). The fast corner's hold slack is still 0.177 ns (flow bench in the CI run of commit
+0b2cf2d).
+
 ## Range recentring
 
 **The top of the range was thin at two crossings.** On the extracted core the range held at the

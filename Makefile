@@ -75,14 +75,14 @@ flow:
 flow-picture:
 	$(PYTHON_EXE) flow/layout_picture.py build/flow/results/sky130hd/nesvo_band_search/base/6_final.gds doc/nesvo_band_search_layout.png
 
-# datasheet plots from the run folders of the last `make test`; PLOT_LABEL names that run
+# datasheet plots from the run folders of the last `make test`; PLOT_LABEL names that run, and
+# `make datasheet` writes them into doc/ instead of build/plots
 SPEC_RUNS := build/signoff/nesvo/spec
 PLOT_LABEL ?= make test of $(shell git rev-parse --short HEAD 2>/dev/null || echo "this tree")
-plots:
-	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out build/plots --label "$(PLOT_LABEL)"
-
-datasheet:
-	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out doc --label "$(PLOT_LABEL)"
+PLOT_DIR := build/plots
+datasheet: PLOT_DIR := doc
+plots datasheet:
+	$(PYTHON) scripts/plot_datasheet.py --spec $(SPEC_RUNS) --out $(PLOT_DIR) --label "$(PLOT_LABEL)"
 
 # results tables of the last signoff run, for the datasheet
 results:

@@ -18,6 +18,16 @@ class MeasurementVoid(MeasurementError):
     pass
 
 
+def printed_figures(text):
+    """The figures of post and bench output, from its "name = number" lines."""
+    figures = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = float(value)
+    return figures
+
+
 # input checks
 
 def _finite(name, value):

@@ -35,16 +35,6 @@ def tuning_curves(folder):
     return curves
 
 
-def post_figures(path):
-    """name = number lines of a post.log."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep:
-            figures[name.strip()] = float(value)
-    return figures
-
-
 def plot_tuning(spec, output, label):
     figure, axes = plt.subplots(1, len(TUNE_CORNERS), figsize=(8.4, 3.2), dpi=90, sharey=True)
     for axis, corner in zip(axes, TUNE_CORNERS):
@@ -87,7 +77,7 @@ def plot_phase_noise(spec, output, label):
     offsets = np.logspace(4, 7, 61)
     figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=90)
     for corner in CORNERS:
-        found = post_figures(spec / "pn" / corner / "post.log")
+        found = measure.printed_figures((spec / "pn" / corner / "post.log").read_text())
         curve = [measure.leeson_dbc(CARRIER, offset, found["q_loaded"], found["noise_factor"],
                                     found["amplitude_v"], found["r_parallel_ohm"], TEMPERATURE[corner])
                  for offset in offsets]

@@ -99,7 +99,7 @@ module nesvo_logic_tb;
   end
 
   // Search driver
-  task automatic run_search(input real target_mhz, output bit finished);
+  task automatic start_search(input real target_mhz);
     target = 13'($rtoi($floor(target_mhz / SUM_MHZ + 0.5)));
     for (int b = 0; b < BANDS; b++) summed[b] = 0;
     @(negedge clk_ref);
@@ -107,14 +107,21 @@ module nesvo_logic_tb;
     @(negedge clk_ref);
     @(negedge clk_ref);
     start = 1'b0;
+  endtask
+
+  task automatic wait_done(input string what, output bit finished);
     finished = 0;
     for (int cycle = 0; cycle < SEARCH_LIMIT_CYCLES && !finished; cycle++) begin
       @(posedge clk_ref);
       #1;
       if (done) finished = 1;
     end
-    check(finished, $sformatf("search for %.3f MHz ends within %0d reference cycles",
-                              target_mhz, SEARCH_LIMIT_CYCLES));
+    check(finished, $sformatf("%s ends within %0d reference cycles", what, SEARCH_LIMIT_CYCLES));
+  endtask
+
+  task automatic run_search(input real target_mhz, output bit finished);
+    start_search(target_mhz);
+    wait_done($sformatf("search for %.3f MHz", target_mhz), finished);
   endtask
 
   // Locked-row rule
@@ -172,22 +179,11 @@ module nesvo_logic_tb;
 
     end else if (kind == "restart") begin
       // Stop the VCO halfway through the first window, then search again once it runs.
-      target = 13'($rtoi($floor(target_mhz / SUM_MHZ + 0.5)));
-      @(negedge clk_ref);
-      start = 1'b1;
-      @(negedge clk_ref);
-      @(negedge clk_ref);
-      start = 1'b0;
+      start_search(target_mhz);
       wait (search.window_ref === 1'b1);
       #(128 * REF_PERIOD_NS);
       en = 1'b0;
-      finished = 0;
-      for (int cycle = 0; cycle < SEARCH_LIMIT_CYCLES && !finished; cycle++) begin
-        @(posedge clk_ref);
-        #1;
-        if (done) finished = 1;
-      end
-      check(finished, $sformatf("stopped search for %.3f MHz ends", target_mhz));
+      wait_done($sformatf("stopped search for %.3f MHz", target_mhz), finished);
       if (finished) check_fault(target_mhz, "stopped mid-window", held_band);
       vco_on();
       run_search(target_mhz, finished);

@@ -8,6 +8,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import nesvo_measure as measure  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "flow" / "flow_report.py"
 
@@ -20,11 +22,7 @@ def run_report(slow, fast, route):
     result = subprocess.run(
         [sys.executable, str(SCRIPT), "--slow", str(slow), "--fast", str(fast), "--route", str(route)],
         capture_output=True, text=True, cwd=ROOT, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if value:
-            figures[key.strip()] = float(value)
+    figures = measure.printed_figures(result.stdout)
     return result.returncode, figures, result.stderr
 
 

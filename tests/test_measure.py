@@ -524,3 +524,13 @@ def test_worst_bad_input(values, kind):
 
 def test_void_is_a_measurement_error():
     assert issubclass(MeasurementVoid, MeasurementError)
+
+
+def test_printed_figures_reads_name_value_lines():
+    text = "startup tt: before\nt90_ns = 7.088\npw_error_pct = -1.03\nnote: no figure here\n"
+    assert nm.printed_figures(text) == {"t90_ns": 7.088, "pw_error_pct": -1.03}
+
+
+def test_printed_figures_refuses_a_garbled_value():
+    with pytest.raises(ValueError):
+        nm.printed_figures("t90_ns = seven\n")

@@ -10,6 +10,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import nesvo_measure as measure  # noqa: E402
 SCRIPTS = ROOT / "scripts"
 
 
@@ -17,11 +19,7 @@ def run_post(name, folder, temp_c=27.0):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=str(temp_c))
     result = subprocess.run([sys.executable, str(SCRIPTS / name)], capture_output=True,
                             text=True, cwd=ROOT, env=environment, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if value:
-            figures[key.strip()] = float(value)
+    figures = measure.printed_figures(result.stdout)
     return result.returncode, figures, result.stderr
 
 

@@ -58,11 +58,7 @@ def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "post_stress.py")],
                             capture_output=True, text=True, cwd=ROOT, env=environment, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if value:
-            figures[key.strip()] = float(value)
+    figures = nm.printed_figures(result.stdout)
     return result.returncode, figures, result.stdout + result.stderr
 
 

@@ -108,11 +108,7 @@ def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP="27")
     result = subprocess.run([sys.executable, str(POST)], capture_output=True, text=True,
                             cwd=ROOT, env=environment, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if value:
-            figures[key.strip()] = float(value)
+    figures = measure.printed_figures(result.stdout)
     return result.returncode, figures
 
 

@@ -46,7 +46,8 @@ the transistors in logic simulation. `doc/datasheet.md` is the datasheet.
 
 The varactors' diffusions sit on VTUNE, so the PLL sees a capacitive, slightly leaky node
 (the diffusions are up to 0.23 V forward of their well at VTUNE = 1.2 V, see
-`varactor_junction`). After a band change VLO needs about 15 us to settle.
+`varactor_junction`). After a band change VLO needs about 15 us to settle, an estimate from
+the 3 us time constant of its filter that no bench has simulated.
 
 ## Results
 
@@ -118,7 +119,7 @@ The five planted faults are all caught in this run: `centroid_swap` by LVS of th
 
 ### Drawn core
 
-The core is 270.8 um by 892.8 um (241,736 um2) in the CI run's build. It passes the kit's
+The core is 270.8 um by 892.8 um (241,736 um2) in the CI run of commit 0b2cf2d. It passes the kit's
 KLayout DRC deck and Magic's full rules with no error, and LVS matches 108 devices and 22 ports.
 Extraction (capacitance only) adds 7,125 fF of wiring in all, most of it the bottom plates of
 the large MIMs over the substrate. It adds 115 fF on each of OUTP and OUTN, 79 fF on each

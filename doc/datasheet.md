@@ -79,24 +79,29 @@ these ranges are run outside CI and recorded in `doc/crossings.md`.
 ## Using it
 
 After EN rises the core starts from whatever seed it has. In the startup bench a 1 fC kick 2 ns
-after EN brings it to 90 % of its final amplitude within 10.8 ns at every corner. With
+after EN brings it to 90 % of its final amplitude within 10.8 ns at every corner (startup bench,
+extracted core, CI run of commit 0b2cf2d). With
 minimum-size enable inverters the tail takes 0.5 to 2 ns to come on after EN, which is what
 keeps the enable edge from seeding the tank. EN must stay low for at least 60 ns before it
 rises again: the falling edge takes about 116 mV off the tail cascode's hold node, which
-recovers at under 1 mV/ns, and the startup bench covers only a 60 ns low phase.
+recovers at under 1 mV/ns (startup bench at ss_cold, extracted core, before the soft enable;
+see the design notes), and the startup bench covers only a 60 ns low phase.
 
 To pick a band, hold VTUNE at 0.75 V, set `target` and pulse `start`. The search waits 400
 reference cycles for VLO to settle after each band change, counts VCO/64 over 256 reference
 cycles (one count is 6.25 MHz), decides the code from the MSB down, then counts the result and
 the next band down over one long window of 2048 reference cycles each (0.78 MHz a count) and
-keeps the nearer. A search takes about 6,900 reference cycles (280 us). After a band change VLO
-needs about 15 us to settle, which the 400-cycle settle covers.
+keeps the nearer. A search takes about 6,900 reference cycles (280 us), counted from the RTL's
+states. After a band change VLO needs about 15 us to settle, an estimate from the 3 us time
+constant of its filter that no bench has simulated, and the 400-cycle (16 us) settle covers it.
 
 The PLL's charge pump must follow the tuning sign: the frequency falls as VTUNE rises. The
 varactors' diffusions sit on VTUNE, so the loop filter sees a capacitive node with a small leak
-(the diffusions are up to 0.23 V forward of their well at VTUNE = 1.2 V at ss_hot). The
-varactor gates settle through 18 kOhm over about 100 ns after a VTUNE step, so a slow part of
-the tuning response follows the fast one by about 0.2 to 0.5 % of the frequency.
+(the diffusions are up to 0.23 V forward of their well at VTUNE = 1.2 V at ss_hot, tankbias
+bench, CI run of commit 0b2cf2d). The varactor gates settle through 18 kOhm over about 100 ns
+after a VTUNE step, so a slow part of the tuning response follows the fast one by about 0.2 to
+0.5 % of the frequency (model bench against the tune bench at tt, extracted core, see the design
+notes, "Model bench").
 
 ## Results
 
@@ -177,6 +182,8 @@ A(1 - exp(-t/tau)) after EN, with tau = t90 / ln 10, and the clock runs once it 
 `div64` toggles every 32 half-periods of the tabulated frequency. The full-rate clock on
 CKP/CKN costs 64 times the events and is generated only with `+nesvo_fullrate`.
 
+Model bench figures from the CI run of commit 0b2cf2d, model against the extracted core:
+
 | corner | error at 0.75 V, worst band (%) | worst error at a left-out point (%) | search misses |
 |---|---|---|---|
 | tt | 0.048 (band 111) | 0.250 (band 111, 0.9 V) | 0 |
@@ -203,7 +210,7 @@ frequency error at 0.75 V after the search is at most about half a band step (47
 
 ## Layout
 
-The core is 270.8 um by 892.8 um. The pairs sit in common centroid in a deep n-well with an
+The core is 270.8 um by 892.8 um (`make layout` in the CI run of commit 0b2cf2d). The pairs sit in common centroid in a deep n-well with an
 n-well ring on VDD, the tank above them is mirrored about the axis down to 0.03 fF against every
 common-mode net, and the varactors sit in their own n-wells on VMID. The inductors, the bias,
 the tank bias and the buffer are not drawn. The band search is placed and routed on its own
@@ -234,8 +241,11 @@ applications", sections 2 and 3, Tables 1 to 3). What we changed for SKY130 and 
 | power, phase noise | 15.92 mW, -120 dBc/Hz at 1 MHz, FoM -195.67 | 12.02 mW at tt with the buffer; -119.3 dBc/Hz at 1 MHz (Leeson estimate) and -114.7 dBc/Hz with the tank-bias FM; FoM -178.6 from the Leeson figure | a carrier 7.6 times lower, with the buffer's power counted |
 | area, start-up | 0.335 mm2, about 1 ns | 0.242 mm2 core without inductors; t90 within 10.8 ns | |
 
-The measured share of each path at ss_hot, lowest band at 0.3 V (`parts` bench, schematic,
-`make report`): the whole core gives a start-up ratio of 2.026, the cross-coupled path alone
+The NESVO figures in this table are from the CI run of commit 0b2cf2d (extracted core), and the
+published ones from the paper's Tables 1 to 3.
+
+The measured share of each path at ss_hot, lowest band at 0.3 V (`parts` bench in `make report`,
+schematic, run after the coil repair and before the core was drawn): the whole core gives a start-up ratio of 2.026, the cross-coupled path alone
 1.998, the Colpitts path alone 0.041, and the core with the coupling inductors shorted 2.003.
 At 3.2 GHz in SKY130 the Colpitts path and the coupling inductors add little; the cross-coupled
 pair driven through Cc carries the start-up. We kept both because they cost little (the

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Combine the parallel MOS fingers of Magic's extracted netlist into one device each.
+"""Combine the parallel MOS fingers of Magic's extracted netlist into one instance each.
 
-Magic writes every finger as a device of its own, about a thousand for the core, and ngspice
-then takes 15 to 20 times as long on each transient. Fingers that share all four nets, the
-model and the length are one device: we add their widths, finger counts and junction areas and
-perimeters, and keep every other line (the wiring capacitors, resistors, MIMs) as it is.
+Fingers that share all four nets, the model, l, w and nf become one instance of the finger's
+own size with m = N and mult = N. The kit's MOS subcircuit keeps a fixed body resistor network
+per instance and passes neither mult nor m to it, so m = N keeps N networks in parallel, while
+mult = N scales the mismatch draw as N fingers would. Junction areas and perimeters are
+averaged, because m multiplies them again.
 """
 import re
 import sys
@@ -14,7 +15,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(Exception):
@@ -55,11 +56,14 @@ def parse_mos(fields):
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(f"{fields[0]}: no {key}")
+    for key in ("m", "mult"):
+        if params.get(key, 1.0) != 1.0:
+            raise NetlistError(f"{fields[0]}: already multiplied ({key}={params[key]:g})")
     return fields[0], fields[1:5], fields[5], params
 
 
 def merge(text):
-    """The merged netlist as text, with the device counts."""
+    """The merged netlist as text, with the counts of fingers and instances."""
     lines = []
     before = 0
     after = 0
@@ -73,6 +77,9 @@ def merge(text):
             devices = {}
         elif head == ".ends":
             in_subckt = False
+            for device in devices.values():
+                for item in JUNCTIONS:
+                    device[item] /= device["m"]
             share_junctions(devices.values())
         mos = parse_mos(fields) if fields else None
         if mos is None:
@@ -82,40 +89,45 @@ def merge(text):
             raise NetlistError(f"{fields[0]}: device outside a subcircuit")
         before += 1
         name, (drain, gate, source, bulk), model, params = mos
-        params = dict(params)
+        params = {key: item for key, item in params.items() if key not in ("m", "mult")}
         params.setdefault("nf", 1.0)
-        for item in SUMMED[1:]:
+        for item in JUNCTIONS:
             params.setdefault(item, 0.0)
         if source < drain:
             drain, source = source, drain
             params["ad"], params["as"] = params["as"], params["ad"]
             params["pd"], params["ps"] = params["ps"], params["pd"]
-        key = (drain, gate, source, bulk, model, round(params["l"], 6))
+        key = (drain, gate, source, bulk, model, round(params["l"], 6), round(params["w"], 6),
+               round(params["nf"]))
         if key in devices:
-            for item in SUMMED + ("nf",):
+            devices[key]["m"] += 1
+            for item in JUNCTIONS:
                 devices[key][item] += params[item]
             continue
         after += 1
-        device = {"name": name, "nets": (drain, gate, source, bulk), "model": model, **params}
+        device = {"name": name, "nets": (drain, gate, source, bulk), "model": model, **params, "m": 1}
         devices[key] = device
         lines.append(device)
+    if in_subckt:
+        raise NetlistError("subcircuit without .ends")
     if before == 0:
         raise NetlistError("no MOS devices found")
     text_lines = []
     for line in lines:
         if isinstance(line, dict):
-            sizes = " ".join(f"{item}={line[item]:.6g}" for item in ("w", "l"))
-            areas = " ".join(f"{item}={line[item]:.6g}" for item in SUMMED[1:])
+            count = line["m"]
+            sizes = f"w={line['w']:.6g} l={line['l']:.6g} nf={int(round(line['nf']))}"
+            areas = " ".join(f"{item}={line[item]:.9g}" for item in JUNCTIONS)
             text_lines.append(f"{line['name']} {' '.join(line['nets'])} {line['model']} "
-                              f"{sizes} nf={int(round(line['nf']))} {areas}")
+                              f"{sizes} m={count} mult={count} {areas}")
         else:
             text_lines.append(line)
     return "\n".join(text_lines) + "\n", before, after
 
 
 def share_junctions(devices):
-    """Even out the junctions of twins: merged devices alike in model, size, drain, source and
-    bulk that differ only in their gate, such as the two varactor arrays on VTUNE.
+    """Even out the junctions of twins: merged devices alike in model, size, count, drain,
+    source and bulk that differ only in their gate, such as the two varactor arrays on VTUNE.
 
     Magic puts a node's whole junction on one finger, so one twin gets it all and the other
     none. With the kit's body resistor network (rbodymod 1) that difference reaches the gates,
@@ -125,12 +137,12 @@ def share_junctions(devices):
     for device in devices:
         drain, _, source, bulk = device["nets"]
         key = (drain, source, bulk, device["model"], round(device["l"], 6), round(device["w"], 6),
-               round(device["nf"]))
+               round(device["nf"]), device["m"])
         groups.setdefault(key, []).append(device)
     for twins in groups.values():
         if len(twins) < 2:
             continue
-        for item in SUMMED[1:]:
+        for item in JUNCTIONS:
             share = sum(device[item] for device in twins) / len(twins)
             for device in twins:
                 device[item] = share
@@ -147,7 +159,7 @@ def main(argv):
     except NetlistError as error:
         sys.exit(f"{source}: {error}")
     Path(argv[2]).write_text(merged)
-    print(f"{source}: {before} MOS fingers combined into {after} devices, written to {argv[2]}")
+    print(f"{source}: {before} MOS fingers combined into {after} instances, written to {argv[2]}")
 
 
 if __name__ == "__main__":

@@ -60,10 +60,14 @@ crossings: deps tools
 layout:
 	$(PYTHON_EXE) layout/nesvo_core.py --out build/layout/nesvo_core.gds
 
-# Magic's extraction of the drawn core, its fingers combined into devices for simulation
+# Magic's extraction of the drawn core. The raw netlist keeps Magic's fingers, with the metal
+# resistor bodies' capacitance moved onto their ends (read from Magic's own files in the
+# extraction's run folder); the merged one combines the parallel fingers for simulation.
+MAGIC_RUN := build/signoff/nesvo_core_extract.extract.nesvo_core/cells/nesvo_core
 extract: layout
 	signoff extract layout/nesvo_core_extract.toml nesvo_core
-	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core.spice build/extracted/nesvo_core_merged.spice
+	$(PYTHON) scripts/resistor_bodies.py build/extracted/nesvo_core.spice $(MAGIC_RUN) build/extracted/nesvo_core_raw.spice
+	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core_raw.spice build/extracted/nesvo_core_merged.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png

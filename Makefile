@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TOP_RUN := build/signoff/nesvo.sim.top/spec/top/tt
 
-.PHONY: all deps tools sim report crossings layout extract layout-picture flow flow-picture datasheet plots results test unit signoff pending clean
+.PHONY: all deps tools sim report crossings layout extract merge-check layout-picture flow flow-picture datasheet plots results test unit signoff pending clean
 
 all: sim
 
@@ -68,6 +68,26 @@ extract: layout
 	signoff extract layout/nesvo_core_extract.toml nesvo_core
 	$(PYTHON) scripts/resistor_bodies.py build/extracted/nesvo_core.spice $(MAGIC_RUN) build/extracted/nesvo_core_raw.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core_raw.spice build/extracted/nesvo_core_merged.spice
+
+# the merged extraction against Magic's own fingers at a slow and a fast corner, outside CI;
+# every run is tried, and a failed run or a figure outside its bound fails the target at the end
+MERGE_CHECK := merge_check/nesvo_merge_check.toml
+MERGE_CHECK_CORNERS ?= ss_hot ff_hot
+merge-check: deps tools extract
+	@mkdir -p build/merge_check
+	@status=0; \
+	for netlist in merged raw; do \
+	  for corner in $(MERGE_CHECK_CORNERS); do \
+	    for bench in tune_ends gm; do \
+	      run=build/merge_check/$$netlist-$$bench-$$corner; \
+	      signoff sim $(MERGE_CHECK) $$bench --corner $$corner -D netlist=$$netlist -j 2 --out $$run \
+	        >$$run.log 2>&1 || status=1; \
+	      cat $$run.log; \
+	    done; \
+	  done; \
+	done; \
+	$(PYTHON) scripts/merge_check.py build/merge_check $(MERGE_CHECK_CORNERS) || status=1; \
+	exit $$status
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png

@@ -179,6 +179,32 @@ def test_tune_fails_on_a_garbled_file(tmp_path):
     assert code != 0
 
 
+# tune ends
+
+def write_tune_ends(folder, top=(3.55e9, 1.1), bottom=(2.63e9, 0.6)):
+    t = time_grid(8e-9, seed=4)
+    for (band, tuning), (freq, amplitude) in (((0, "0.3"), top), ((7, "1.2"), bottom)):
+        outp, outn = differential(t, freq, amplitude)
+        write(folder / f"tune_{band}_{tuning}.dat", ["time", "v(xdut.outp)", "v(xdut.outn)"], [t, outp, outn])
+
+
+def test_tune_ends_each_band_its_own(tmp_path):
+    write_tune_ends(tmp_path)
+    code, figures, _ = run_post("post_tune_ends.py", tmp_path)
+    assert code == 0
+    assert figures["band0_0p3_ghz"] == pytest.approx(3.55, rel=1e-3)
+    assert figures["band0_0p3_amplitude_v"] == pytest.approx(1.1, rel=1e-2)
+    assert figures["band7_1p2_ghz"] == pytest.approx(2.63, rel=1e-3)
+    assert figures["band7_1p2_amplitude_v"] == pytest.approx(0.6, rel=1e-2)
+
+
+def test_tune_ends_fails_without_the_bottom(tmp_path):
+    write_tune_ends(tmp_path)
+    (tmp_path / "tune_7_1.2.dat").unlink()
+    code, _, _ = run_post("post_tune_ends.py", tmp_path)
+    assert code != 0
+
+
 # gm
 
 def write_gm(folder, loss, net):

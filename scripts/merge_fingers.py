@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Combine the parallel MOS fingers of Magic's extracted netlist into one instance each.
-
-Fingers that share all four nets, the model, l, w and nf become one instance of the finger's
-own size with m = N and mult = N. The kit's MOS subcircuit keeps a fixed body resistor network
-per instance and passes neither mult nor m to it, so m = N keeps N networks in parallel, while
-mult = N scales the mismatch draw as N fingers would. Junction areas and perimeters are
-averaged, because m multiplies them again.
-"""
+"""Combine the parallel MOS fingers of Magic's extracted netlist into one instance each."""
 import re
 import sys
 from pathlib import Path
@@ -112,6 +105,10 @@ def merge(text):
         raise NetlistError("subcircuit without .ends")
     if before == 0:
         raise NetlistError("no MOS devices found")
+    # N alike fingers become one instance of the finger's own size with m = N and mult = N.
+    # The kit's subcircuit has a fixed 50 Ohm body network per instance, which m copies N times
+    # and nf would not, and it reads mult only in its mismatch terms, so that one draw scales
+    # as N fingers. The junctions were averaged at .ends because m multiplies them again.
     text_lines = []
     for line in lines:
         if isinstance(line, dict):

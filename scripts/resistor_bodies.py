@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Move the capacitance of metal resistor bodies in Magic's extraction onto the resistors' ends.
-
-Magic extracts metal under the resistor markers as sky130_fd_pr__res_generic_m4/m5 between the
-metal at its two ends, and leaves the body's own wire capacitance on a node of the body alone,
-which connects to nothing. Every capacitor on such a node is split in two halves, one on each
-end of its resistor (a capacitor between two bodies becomes four quarters), and the body node
-is dropped. Only Magic's own files name the resistor of each body, so the split reads the
-extraction's flat.ext and flat.spice beside the netlist that signoff writes.
-"""
+"""Move the capacitance of metal resistor bodies in Magic's extraction onto the resistors' ends."""
 import argparse
 import re
 import sys
@@ -64,7 +56,13 @@ def body_name(magic_name, scale_um):
 
 
 def bodies(ext_text, magic_lines, lines):
-    """Each body node of the netlist with the two nets at its resistor's ends."""
+    """Each body node of the netlist with the two nets at its resistor's ends.
+
+    Magic leaves the body of a res_generic_m4/m5 as a node of its own that only capacitors
+    reach, and signoff's netlist does not say which resistor it belongs to. Only flat.ext
+    names it, on the resistor's device line, so we read that file from the extraction's run
+    folder and map Magic's net names to the netlist's through the resistor lines of flat.spice.
+    """
     scale_um = None
     devres = []
     for line in ext_text.splitlines():
@@ -124,9 +122,10 @@ def capacitor_only_nodes(lines):
 
 
 def split(text, ext_text, magic_text):
-    """The netlist with every body capacitor moved to the resistor ends, and the capacitance
-    totals before, after and dropped (the part between a body and its own resistor's end
-    that lands between that end and itself)."""
+    """The netlist with every body capacitor split in halves onto its resistor's ends (a
+    capacitor between two bodies in quarters), with the capacitance moved, kept and dropped.
+    A capacitor between a body and its own resistor's end drops the half that lands on that
+    end alone."""
     lines = joined_lines(text)
     ends = bodies(ext_text, joined_lines(magic_text), lines)
     present = {field for line in lines for field in line.split()[1:3]}

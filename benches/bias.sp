@@ -23,11 +23,12 @@ set wr_vecnames
 
 * highest band, where the tank swing and so the source swing is largest
 * The well current is read from the strap, the one path from the follower into PW, less the
-* charge that the PW net's linear capacitance takes, so it needs no probe inside the core.
+* charge that the PW net's capacitance takes (the well diode at its last point), so it needs no
+* probe inside the core.
 save xdut.outp xdut.outn xdut.pw xdut.sp xdut.sn @r.xdut.xbias.xrstrap.rbody[i]
 tran 2p 12n 0 2p
 let strap = @r.xdut.xbias.xrstrap.rbody[i]
-let cpw = 0*time + @c.xdut.xbias.xcpw.c1[c] + @c.xdut.xbias.cwpw[c] + @c.xdut.xbias.xrstrap.xc1.c0[c] + @c.xdut.cjpw[c]
+let cpw = 0*time + @c.xdut.xbias.xcpw.c1[c] + @c.xdut.xbias.cwpw[c] + @c.xdut.xbias.xrstrap.xc1.c0[c] + @d.xdut.dpw[cd]
 wrdata bias_well.dat v(xdut.outp) v(xdut.outn) v(xdut.pw) v(xdut.sp) v(xdut.sn) strap cpw
 destroy all
 

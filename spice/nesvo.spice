@@ -15,10 +15,12 @@ xbias vg vgx pw vbn vdd vss nesvo_bias
 xtankbias vmid vlo vdd vss nesvo_tankbias
 xbuf outp outn ckp ckn vbn vcb vdd vss nesvo_buffer
 
-* p-well to deep n-well junctions of the core, estimated: about 600 um2 (PW) and 900 um2 (TAIL)
-* The kit's pw2dn diode carries about 1e-12 Ohm of series resistance at these areas and
-* corrupts the solution, so we carry its reverse-bias capacitance instead. These stay outside
-* the drawn core, whose extraction has no well junctions.
-cjpw pw vdd 190f
-cjtw tail vdd 250f
+* p-well to deep n-well junctions of the core
+* Both p-wells sit in the deep n-well at VDD. These diodes stay outside the drawn core, whose
+* extraction has no well junctions. We use the kit's card without its series resistor, because
+* the pw2dn card's rs corrupts the solution at these areas. Area in um2 and perimeter in um
+* are estimates of the drawn wells.
+.param pw_area=600 pw_perim=100 tail_area=900 tail_perim=125
+dpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={pw_area} pj={pw_perim}
+dtw tail vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={tail_area} pj={tail_perim}
 .ends nesvo

@@ -19,9 +19,11 @@ xmn outp gate_n common vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.4
 xrln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.4
 
-* tail, 40 units of the tail mirror
-xmtail_c common vcb tail_mid vss sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
-xmtail tail_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
+* tail, 30 units of the tail mirror
+* Sized for about 500 mV at ff_hot and 1.5 V against the 400 mV limit; the rest of the current
+* went to the core tail.
+xmtail_c common vcb tail_mid vss sky130_fd_pr__nfet_01v8 w=240 l=0.15 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
+xmtail tail_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
 
 * wire loads, estimated
 cwire_inp inp vss 5f

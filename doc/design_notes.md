@@ -796,3 +796,181 @@ well_current read 7.273 uA, while the running VBS (0.3132 to 0.315 V) stayed ins
 rows. With the follower's gate on ref (`follower_gate_on_ref`), PW rose by 0.424 V at ss_cold
 and body_bias_max read 0.5583 V. Both are `bias` bench runs on a patched copy of the final
 design.
+
+## Start-up at the fifth corner
+
+Start-up is worst at ff, 1.5 V and 100 C with res and cap high, not at the locked slow corners,
+because the fast devices give less gm for the same tail current when hot and the coil's met5 is
+at its lossiest. `signoff/nesvo_core.toml` now carries this corner as `ff_lv_hot`, where only the
+gm bench runs, with the project's row `core_startup_margin_fifth` at 1.5 on the mean less 3 sigma
+of 30 samples. It stays out of `signoff/nesvo.toml`. On the extraction of commit 183dc93 it read
+1.597 (`signoff sim signoff/nesvo_core.toml gm --corner ff_lv_hot -j 2`, 29.6 s).
+
+The redrawn core will carry its tank wiring as the kit's metal resistors. To budget it before
+the layout exists, we put estimates into scratch copies of the core, at tt and 27 C:
+
+| wiring | estimate | how it was modelled |
+|---|---|---|
+| tank bus, each coil port to the tank devices | 0.15 Ohm a side | res_generic_m5, lumped between the port and every tank device, an upper bound |
+| varactor strap, VTUNE and VMID | 1 Ohm across each | res_generic_m4, half on each side of the port |
+| TAIL between the M1 and M2 sources | 0.5 Ohm | res_generic_m4, half on each side of the mirror |
+| M1/M2 gates | 16 Ohm each | 10 um poly fingers at 48.2 Ohm/sq contacted at both ends (R/12 a finger, 20 in parallel), at res high and 100 C |
+| M3/M4 gates | 50 Ohm each | the same for 12.5 um fingers, 8 in parallel |
+
+The metal resistors carry the res corner and the temperature coefficient, so at the fifth corner
+a bus segment is about 0.22 Ohm. The gate resistances are plain resistors at their corner value.
+
+### Loss budget
+
+The loss below comes from one AC run of a gm deck with a 0 V probe in series with every branch
+that meets the tank: each branch's share is its real power at the tail-on resonance, with the
+tail off (schematic, ff_lv_hot, band 111 at 1.2 V, trial runs). The shares add up to the
+measured loss conductance within 0.01 %.
+
+| branch | no wiring (mS) | share | estimated wiring (mS) | share |
+|---|---|---|---|---|
+| tank coils | 4.343 | 90.1 % | 4.504 | 84.9 % |
+| bank switches (all seven units on) | 0.383 | 7.9 % | 0.369 | 7.0 % |
+| tank buses | | | 0.205 | 3.9 % |
+| Cc to the M1/M2 gates, with their gate and VGX resistors | 0.040 | 0.8 % | 0.103 | 1.9 % |
+| varactors with their couplers, and the strap | 0.027 | 0.6 % | 0.075 | 1.4 % |
+| M3/M4 drains and C1 | 0.011 | 0.2 % | 0.032 | 0.6 % |
+| buffer input | 0.017 | 0.4 % | 0.017 | 0.3 % |
+| total | 4.821 | | 5.304 | |
+
+The resonance falls from 2.672 to 2.622 GHz with the wiring, which alone raises the coil's
+share. With the tail on, the buses take 0.295 mS and the Cc path 0.176 mS, because the pair's
+own current crosses them. The gm bench counts that difference as lost negative conductance,
+which is why the gate resistance costs more than its share of the loss. Shorting the coils'
+resistance took the loss from 4.821 to 0.492 mS, and shorting every switch channel with a
+1 mOhm resistor to 4.441 mS, which agrees with the first column.
+
+Each wiring element was then taken out of the wired netlist alone (gm bench at ff_lv_hot,
+nominal, trial runs). The extracted column uses Magic's extraction of commit 183dc93 with the
+same resistors spliced in by a scratch script.
+
+| taken out | schematic ratio | its cost | extracted ratio | its cost |
+|---|---|---|---|---|
+| nothing (all wiring in) | 1.695 | | 1.474 | |
+| tank buses | 1.778 | 4.9 % | 1.548 | 5.0 % |
+| varactor strap | 1.711 | 0.9 % | 1.485 | 0.7 % |
+| TAIL | 1.708 | 0.7 % | 1.484 | 0.7 % |
+| M1/M2 gate resistance | 1.806 | 6.5 % | 1.568 | 6.4 % |
+| M3/M4 gate resistance | 1.698 | 0.1 % | 1.472 | -0.1 % |
+| all wiring | 1.935 | 14.1 % | 1.672 | 13.4 % |
+
+The equations agree on the order of each term. A series R behind the tank's capacitance costs
+w^2 C^2 R a side, half of it differentially: with 3.48 pF a side at 2.485 GHz and 0.22 Ohm,
+the buses cost 0.32 mS against 0.25 mS in the run. Across the strap the two varactor branches
+(about 0.5 pF each) are in series, which gives 0.02 mS for 1.44 Ohm against 0.04 mS in the run.
+TAIL degenerates the pair by gm R / 2, 0.85 % for 23.7 mS and 0.72 Ohm. The M1/M2 gates lose
+w^2 Cgs^2 R / 2, about 0.12 mS for 0.25 pF, and their RC also lags the cross-coupled drive,
+which pulls the resonance down 26 to 34 MHz, where the coil loses more.
+
+With 30 samples the wired extraction of today's core read 1.404 at ff_lv_hot, under the 1.5 of
+the row, and 1.534 at ss_hot.
+
+### Current from the buffer and the power margin
+
+The buffer had 198 mV of swing margin and the power row 0.98 mW. We moved ten units of the
+mirror from the buffer tail (40 to 30 units) to the core tail and gave the core five more from
+the power margin (84 to 99 units, 198 fingers, which still splits into the layout's three rows).
+Two more changes keep the body bias where it was. The replica of M3 must run at M3's current
+density, so its sink follows the tail (xmrsink 14 to 16.3 um, 80 to 94 uA in the replica). The
+larger tank swing raised the hot well current, so the follower divider's bottom leg went from 28
+to 24.5 um.
+
+| row, bench and corner | before (CI run of 0b2cf2d) | after |
+|---|---|---|
+| core_startup_margin_fifth, gm at ff_lv_hot, 30 samples | 1.597 (commit 183dc93) | 1.809 |
+| core_startup_margin, gm at ss_hot, 30 samples | 1.736 | 1.951 |
+| core_startup_margin, gm at ss_cold, 30 samples | 2.773 | 3.117 |
+| power, power at tt | 12.019 mW | 12.544 mW |
+| buffer_swing, buffer at ff_hot and 1.5 V | 598.3 mV | 498.9 mV |
+| well_current, bias at ff_hot and 100 C | 0.691 uA | 0.790 uA |
+| body_bias_min, bias at ff_hot | 0.2203 V | 0.2048 V |
+| range_high, tune at ss_hot | 3.5514 GHz | 3.5386 GHz |
+| startup_time, startup at ss_cold | 10.732 ns | 10.219 ns |
+| device_voltage, stress at ff_hot | 1.9568 V | 1.9567 V |
+| phase_noise, pn at ss_hot | -115.29 dBc/Hz | -116.21 dBc/Hz |
+| phase_noise_total, pn at ss_hot | -110.12 dBc/Hz | -110.77 dBc/Hz |
+
+The "after" column is `signoff sim` on commit 9567350 with Magic's extraction of its layout
+(`make extract`, DRC and LVS passed). At the crossings the top of the range is now 3.4784 GHz at
+fs_hot_lv_high (3.4907 GHz before), 10 MHz over the 2 % aim, and the well current 0.482 uA at
+ff_hot_lv_low. The well current at 100 C is 0.387 uA at tt and 0.349 uA at ss_hot.
+
+With the wiring estimates spliced into this extraction the fifth corner reads 1.658 nominal and
+1.586 at mean less 3 sigma of 30 samples (scratch configuration, gm at ff_lv_hot). That holds
+the specification's 1.5 but not the aim of 1.7.
+
+### Where the aim of 1.7 ends
+
+Every attempt below is the gm bench at ff_lv_hot on the extraction with the wiring estimates
+in. The first four emulate the change by editing the merged extraction of commit 183dc93 (trial
+runs), the last is the extraction of commit 9567350.
+
+| attempt | nominal | mean less 3 sigma |
+|---|---|---|
+| today's core | 1.474 | 1.404 |
+| core tail 94 units, buffer 30 | 1.601 | |
+| core tail 100 units, buffer 30 | 1.672 | |
+| the same with the M1/M2 gates at 4 Ohm (shorter fingers, nf 20 kept in the model) | 1.752 | |
+| the same with Cc at 42 um | 1.777 | |
+| core tail 100 units, M1/M2 at nf 40 in the model and 4 Ohm of gate | 1.692 | 1.620 |
+| chosen: core tail 99 units, buffer 30 | 1.658 | 1.586 |
+
+Going from 1.586 to 1.7 needs about 7 % more. The two large wiring terms are the M1/M2 gate
+resistance and the tank buses, and both belong to the layout: a gate strapped in metal along
+its fingers, or shorter fingers, gives back most of the 6.4 %, and the bus estimate lumps every
+device at the far end, so a bus fed from the tank's centre costs about half of its 5 %. More
+current is spent: the power row keeps 0.46 mW and body_bias_min 4.8 mV.
+
+**Shorter M1/M2 fingers raise the threshold.** At nf 40 (5 um fingers) the kit's model puts
+VGS1 22 mV higher and gm1 1.9 % lower at the same current (oppoint at ff_lv_hot, schematic,
+trial runs), which eats most of what the lower gate resistance gives. It gains 1.2 % over nf 20
+with our 16 Ohm estimate, so it was not taken. It is worth redoing once the drawn poly gives
+the real gate resistance.
+
+**A wider M1/M2 loses the coupling-inductor mode.** At w 240 and nf 48 the gm bench found no
+parallel resonance in the 4.5 to 32.5 GHz sweep between the pairs, and the run failed.
+
+**More tail current broke the hot well current.** With the core tail at 100 units and nothing
+else changed, well_current read 1.622 uA at ff_hot (bias bench, trial run on the emulated
+extraction), and the running VBS rose from 0.220 to 0.232 V. The replica still carried 80 uA
+while M3 carried 18 % more, so PW was set from a smaller VGS than SP's. With the replica's sink
+scaled, the well current read 1.281 uA at 0.223 V of VBS, the swing being larger. The divider's
+bottom leg at 25.5 um gave 0.943 uA and 0.211 V, and at 24.5 um 0.826 uA and 0.206 V (trial runs),
+0.790 uA and 0.205 V on the final extraction. Note that the well window is now narrow on both
+sides, and a smaller source perimeter of M3/M4 in the redrawn pairs is what would widen it.
+
+**The coupling-inductor read fails with the wiring at the slow corners.** With the wiring
+estimates in, the susceptance between the pairs stays capacitive over the whole 4.5 to
+32.5 GHz sweep (it comes within 0.26 mS of zero near 15.4 GHz), so `mode_conductance` finds no
+resonance and the gm run fails. This happened in 28 of 30 samples at ss_cold on today's core
+and at every ss_hot run of the 99-unit core, nominal included (scratch configurations). The
+fifth corner and ss_hot nominal on today's core still resonate. The read must be settled before
+the wiring lands, for example by taking the least conductance of the sweep when no mode exists,
+with tests for both cases. It has not been changed.
+
+## Well junctions as the kit's diode
+
+The p-well to deep n-well junctions of PW and TAIL are now the kit's
+sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor at the top level, about 600 um2 and
+100 um for PW and 900 um2 and 125 um for TAIL. Today's drawn wells measure 550 um2 and 94.7 um
+(PW) and 994 um2 and 127.6 um (TAIL) from the GDS of commit 183dc93. The figures are four
+parameters at the diodes in `spice/nesvo.spice`, for the layout script's numbers to replace.
+
+**The card's corner factors are not in signoff's model library.** The card scales its junction
+capacitance by sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult and pjunction_mult,
+which only the kit's ngspice corner files define, while signoff loads the combined library, and
+the first bias run stopped on an undefined parameter. `spice/nesvo_well_diode.spice` defines
+them from the combined library's own sw_pw_dnw_cj, and every configuration includes it before
+the card. In a trial deck at ff and 100 C with 0.4 V of reverse bias, the card gave 186.8 fF and
+44 pA for 600 um2 and 100 um, exactly the combined library's pw2dn diode without its series
+resistor.
+
+The bias bench now takes the diode's capacitance at the end of the well run in place of the
+fixed 190 fF. At ff_hot and 100 C well_current read 0.6887 uA against 0.6911 uA with the ideal
+capacitors, and the run took 14.8 s with no step-size warning (commit 903ec03). The junction
+leaks tens of pA at 100 C, well under the Colpitts sources' current.

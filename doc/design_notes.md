@@ -824,7 +824,7 @@ a bus segment is about 0.22 Ohm. The gate resistances are plain resistors at the
 
 The loss below comes from one AC run of a gm deck with a 0 V probe in series with every branch
 that meets the tank: each branch's share is its real power at the tail-on resonance, with the
-tail off (schematic, ff_lv_hot, band 111 at 1.2 V, trial runs). The shares add up to the
+tail off (schematic, ff_lv_hot, band 111 at 1.2 V, trial runs on commit 903ec03). The shares add up to the
 measured loss conductance within 0.01 %.
 
 | branch | no wiring (mS) | share | estimated wiring (mS) | share |
@@ -846,8 +846,8 @@ resistance took the loss from 4.821 to 0.492 mS, and shorting every switch chann
 1 mOhm resistor to 4.441 mS, which agrees with the first column.
 
 Each wiring element was then taken out of the wired netlist alone (gm bench at ff_lv_hot,
-nominal, trial runs). The extracted column uses Magic's extraction of commit 183dc93 with the
-same resistors spliced in by a scratch script.
+nominal, trial runs on commit 903ec03). The extracted column uses Magic's extraction of that
+commit with the same resistors spliced in by a scratch script.
 
 | taken out | schematic ratio | its cost | extracted ratio | its cost |
 |---|---|---|---|---|
@@ -907,8 +907,8 @@ the specification's 1.5 but not the aim of 1.7.
 ### Where the aim of 1.7 ends
 
 Every attempt below is the gm bench at ff_lv_hot on the extraction with the wiring estimates
-in. The first four emulate the change by editing the merged extraction of commit 183dc93 (trial
-runs), the last is the extraction of commit 9567350.
+in. The attempts before the last emulate each change by editing the merged extraction of commit
+903ec03 (trial runs), and the last is the extraction of commit 9567350.
 
 | attempt | nominal | mean less 3 sigma |
 |---|---|---|
@@ -947,8 +947,9 @@ sides, and a smaller source perimeter of M3/M4 in the redrawn pairs is what woul
 **The coupling-inductor read fails with the wiring at the slow corners.** With the wiring
 estimates in, the susceptance between the pairs stays capacitive over the whole 4.5 to
 32.5 GHz sweep (it comes within 0.26 mS of zero near 15.4 GHz), so `mode_conductance` finds no
-resonance and the gm run fails. This happened in 28 of 30 samples at ss_cold on today's core
-and at every ss_hot run of the 99-unit core, nominal included (scratch configurations). The
+resonance and the gm run fails. This happened in 28 of 30 samples at ss_cold on today's core,
+in all 30 samples at ss_hot with the tail at 100 units, and in the nominal ss_hot run of the
+99-unit core (scratch configurations). The
 fifth corner and ss_hot nominal on today's core still resonate. The read must be settled before
 the wiring lands, for example by taking the least conductance of the sweep when no mode exists,
 with tests for both cases. It has not been changed.

@@ -14,7 +14,7 @@ RG_W, RG_L = 0.35, 12.0
 
 # tail: finger widths and counts
 MIRROR_W, MIRROR_L, CASCODE_L = 4.0, 0.5, 0.15
-CORE_NF = 198                          # xmcore and xmcore_c, in three rows
+CORE_NF = 186                          # xmcore and xmcore_c, in three rows
 REF_NF = 2                             # xmref and xmcref, in the middle row
 RFILTER_W, RFILTER_L = 1.41, 8.0
 BIAS_W, BIAS_L = 4.0, 0.5

@@ -16,8 +16,8 @@ xcvx vgx vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF behind the pairs' gat
 * M3 replica
 * A narrow finger at M3's current density, gate at VG, drain at VDD and its own p-well on the
 * follower output, so its source sits where SP sits with the tail on, whether EN is high or low.
-xmrep vdd vg rs pwf sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 94 uA, M3 over 27
-xmrsink rs vbn vss vss sky130_fd_pr__nfet_01v8 w=16.3 l=0.5 nf=2 ad=2.3635 as=4.727 pd=17.88 ps=35.76 $ 102 uA: the replica and the divider's bottom leg; follows the core tail's 99 units
+xmrep vdd vg rs pwf sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ 89 uA, M3 over 27
+xmrsink rs vbn vss vss sky130_fd_pr__nfet_01v8 w=15.4 l=0.5 nf=2 ad=2.233 as=4.466 pd=16.98 ps=33.96 $ 96 uA: the replica and the divider's bottom leg; follows the core tail's 93 units
 
 * follower current sources
 * One 12.5 uA unit from the IBIAS mirror sets the PMOS gate of both sources, so the follower
@@ -29,7 +29,7 @@ xmpbias_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 
 * The top leg carries VDD-VG+VGS3 less the shift, so the shift falls as VGS3 does with
 * temperature, which keeps the hot well current down.
 xrfg1 vdd ref vss sky130_fd_pr__res_high_po w=1.41 l=51 $ top leg, 12.0k
-xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=24.5 $ bottom leg, 5.8k, 0.32 of the divider
+xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=25.5 $ bottom leg, 6.0k, 0.33 of the divider
 * xmrefsrc puts the copy's current back into ref, so the divider carries none of it. Drawn
 * from the divider, that current lowered the tap by about 55 to 68 mV, the more at res high.
 xmrefsrc ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 12.5 uA, matches xmfsink

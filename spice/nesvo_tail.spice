@@ -46,9 +46,10 @@ xmpull vcb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xcgate en_d vcb_bias sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xcdrain en_b vbn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* core tail, 99 units
-* Ten units came from the buffer's swing margin and five from the power margin, for start-up
-* at ff, 1.5 V and 100 C with the tank wiring in. 198 fingers split into three rows of the layout.
-xmcore_c tail vcb core_mid vss sky130_fd_pr__nfet_01v8 w=792 l=0.15 nf=198 ad=114.84 as=116 pd=849.42 ps=858
-xmcore core_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=792 l=0.5 nf=198 ad=114.84 as=116 pd=849.42 ps=858
+* core tail, 93 units
+* Nine units came from the buffer's swing margin, for start-up at ff, 1.5 V and 100 C with the
+* tank wiring in. At 99 units the faster growth took the tank seed before the startup bench's
+* kick at ff_hot past 10 uV. The finger count must split into the layout's three rows and halves.
+xmcore_c tail vcb core_mid vss sky130_fd_pr__nfet_01v8 w=744 l=0.15 nf=186 ad=107.88 as=109.04 pd=797.94 ps=806.52
+xmcore core_mid vbn vss vss sky130_fd_pr__nfet_01v8 w=744 l=0.5 nf=186 ad=107.88 as=109.04 pd=797.94 ps=806.52
 .ends nesvo_tail

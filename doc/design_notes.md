@@ -870,61 +870,71 @@ which pulls the resonance down 26 to 34 MHz, where the coil loses more.
 With 30 samples the wired extraction of today's core read 1.404 at ff_lv_hot, under the 1.5 of
 the row, and 1.534 at ss_hot.
 
-### Current from the buffer and the power margin
+### Current from the buffer
 
-The buffer had 198 mV of swing margin and the power row 0.98 mW. We moved ten units of the
-mirror from the buffer tail (40 to 30 units) to the core tail and gave the core five more from
-the power margin (84 to 99 units, 198 fingers, which still splits into the layout's three rows).
-Two more changes keep the body bias where it was. The replica of M3 must run at M3's current
-density, so its sink follows the tail (xmrsink 14 to 16.3 um, 80 to 94 uA in the replica). The
-larger tank swing raised the hot well current, so the follower divider's bottom leg went from 28
-to 24.5 um.
+The buffer had 198 mV of swing margin. We moved ten units of the mirror from the buffer tail (40
+to 30 units) and gave nine of them to the core tail (84 to 93 units, 186 fingers, which still
+split into the layout's three rows and their halves). Two more changes keep the body bias where
+it was. The replica of M3 must run at M3's current density, so its sink follows the tail
+(xmrsink 14 to 15.4 um, 80 to 89 uA in the replica). The larger tank swing raised the hot well
+current, so the follower divider's bottom leg went from 28 to 25.5 um.
 
 | row, bench and corner | before (CI run of 0b2cf2d) | after |
 |---|---|---|
-| core_startup_margin_fifth, gm at ff_lv_hot, 30 samples | 1.597 (commit 183dc93) | 1.809 |
-| core_startup_margin, gm at ss_hot, 30 samples | 1.736 | 1.951 |
-| core_startup_margin, gm at ss_cold, 30 samples | 2.773 | 3.117 |
-| power, power at tt | 12.019 mW | 12.544 mW |
-| buffer_swing, buffer at ff_hot and 1.5 V | 598.3 mV | 498.9 mV |
-| well_current, bias at ff_hot and 100 C | 0.691 uA | 0.790 uA |
-| body_bias_min, bias at ff_hot | 0.2203 V | 0.2048 V |
-| range_high, tune at ss_hot | 3.5514 GHz | 3.5386 GHz |
-| startup_time, startup at ss_cold | 10.732 ns | 10.219 ns |
-| device_voltage, stress at ff_hot | 1.9568 V | 1.9567 V |
-| phase_noise, pn at ss_hot | -115.29 dBc/Hz | -116.21 dBc/Hz |
-| phase_noise_total, pn at ss_hot | -110.12 dBc/Hz | -110.77 dBc/Hz |
+| core_startup_margin_fifth, gm at ff_lv_hot, 30 samples | 1.597 (commit 183dc93) | 1.729 |
+| core_startup_margin, gm at ss_hot, 30 samples | 1.736 | 1.870 |
+| power, power at tt | 12.019 mW | 11.968 mW |
+| buffer_swing, buffer at ff_hot and 1.5 V | 598.3 mV | 490.2 mV |
+| well_current, bias at ff_hot and 100 C | 0.691 uA | 0.704 uA |
+| body_bias_min, bias at ff_hot | 0.2203 V | 0.2091 V |
+| range_high, tune at ss_hot | 3.5514 GHz | 3.5441 GHz |
+| startup_time, startup at ss_cold | 10.732 ns | 10.195 ns |
+| startup, tank before the kick at ff_hot | 8.791 uV | 9.145 uV |
+| device_voltage, stress at ff_hot | 1.9568 V | 1.9568 V |
+| phase_noise, pn at ss_hot | -115.29 dBc/Hz | -115.86 dBc/Hz |
+| phase_noise_total, pn at ss_hot | -110.12 dBc/Hz | -110.52 dBc/Hz |
 
-The "after" column is `signoff sim` on commit 9567350 with Magic's extraction of its layout
-(`make extract`, DRC and LVS passed). At the crossings the top of the range is now 3.4784 GHz at
-fs_hot_lv_high (3.4907 GHz before), 10 MHz over the 2 % aim, and the well current 0.482 uA at
-ff_hot_lv_low. The well current at 100 C is 0.387 uA at tt and 0.349 uA at ss_hot.
+The "after" column is `signoff sim` on the tree of commit 4cb7ff7 with Magic's extraction of its
+layout, and `signoff run signoff/nesvo_core.toml -j 2` printed SIGNOFF PASS (83 s, DRC, LVS and
+both start-up rows). At the crossings the top of the range is 3.4837 GHz at fs_hot_lv_high
+(3.4907 GHz before), 16 MHz over the 2 % aim, the well current 0.307 uA at ff_hot_lv_high, and
+the tank holds 2.784 uV before the kick at ff_hot_lv_low. The well current at 100 C is 0.378 uA
+at tt and 0.350 uA at ss_hot, and the body bias 0.215 V at tt and 0.233 V at ss_hot.
 
-With the wiring estimates spliced into this extraction the fifth corner reads 1.658 nominal and
-1.586 at mean less 3 sigma of 30 samples (scratch configuration, gm at ff_lv_hot). That holds
-the specification's 1.5 but not the aim of 1.7.
+With the wiring estimates spliced into this extraction the fifth corner reads 1.587 nominal and
+1.516 at mean less 3 sigma of 30 samples (scratch configuration, gm at ff_lv_hot). That holds
+the specification's 1.5, barely, and not the aim of 1.7.
+
+**More tail current seeded the start.** At 99 units (five more from the power margin) the fifth
+corner read 1.809 without wiring and 1.586 with it, but the startup bench at ff_hot voided: the
+tank held 10.3 uV before the kick against the 10 uV at which the run is void, because the core
+grows the enable seed faster in the 0.7 ns between the tail coming on and the kick. At 93 units
+it holds 9.145 uV. The power margin therefore stays unused, and a quieter enable edge or a
+smaller seed from the divider through the buffer is what would let the core take it.
 
 ### Where the aim of 1.7 ends
 
 Every attempt below is the gm bench at ff_lv_hot on the extraction with the wiring estimates
-in. The attempts before the last emulate each change by editing the merged extraction of commit
-903ec03 (trial runs), and the last is the extraction of commit 9567350.
+in. The attempts marked "emulated" edit the merged extraction of commit 903ec03 (trial runs),
+and the others are extractions of their own layouts.
 
 | attempt | nominal | mean less 3 sigma |
 |---|---|---|
 | today's core | 1.474 | 1.404 |
-| core tail 94 units, buffer 30 | 1.601 | |
-| core tail 100 units, buffer 30 | 1.672 | |
-| the same with the M1/M2 gates at 4 Ohm (shorter fingers, nf 20 kept in the model) | 1.752 | |
-| the same with Cc at 42 um | 1.777 | |
-| core tail 100 units, M1/M2 at nf 40 in the model and 4 Ohm of gate | 1.692 | 1.620 |
-| chosen: core tail 99 units, buffer 30 | 1.658 | 1.586 |
+| core tail 94 units, buffer 30 (emulated) | 1.601 | |
+| core tail 100 units, buffer 30 (emulated) | 1.672 | |
+| the same with the M1/M2 gates at 4 Ohm (shorter fingers, nf 20 kept in the model, emulated) | 1.752 | |
+| the same with Cc at 42 um (emulated) | 1.777 | |
+| core tail 100 units, M1/M2 at nf 40 in the model and 4 Ohm of gate (emulated) | 1.692 | 1.620 |
+| core tail 99 units, buffer 30 (seed at ff_hot over 10 uV) | 1.658 | 1.586 |
+| chosen: core tail 93 units, buffer 30 | 1.587 | 1.516 |
 
-Going from 1.586 to 1.7 needs about 7 % more. The two large wiring terms are the M1/M2 gate
+Going from 1.516 to 1.7 needs about 12 % more. The two large wiring terms are the M1/M2 gate
 resistance and the tank buses, and both belong to the layout: a gate strapped in metal along
 its fingers, or shorter fingers, gives back most of the 6.4 %, and the bus estimate lumps every
-device at the far end, so a bus fed from the tank's centre costs about half of its 5 %. More
-current is spent: the power row keeps 0.46 mW and body_bias_min 4.8 mV.
+device at the far end, so a bus fed from the tank's centre costs about half of its 5 %. The
+rest has to come from current, which the start-up seed at ff_hot now bounds, or from a larger
+Cc, which costs range at the top.
 
 **Shorter M1/M2 fingers raise the threshold.** At nf 40 (5 um fingers) the kit's model puts
 VGS1 22 mV higher and gm1 1.9 % lower at the same current (oppoint at ff_lv_hot, schematic,
@@ -938,21 +948,21 @@ parallel resonance in the 4.5 to 32.5 GHz sweep between the pairs, and the run f
 **More tail current broke the hot well current.** With the core tail at 100 units and nothing
 else changed, well_current read 1.622 uA at ff_hot (bias bench, trial run on the emulated
 extraction), and the running VBS rose from 0.220 to 0.232 V. The replica still carried 80 uA
-while M3 carried 18 % more, so PW was set from a smaller VGS than SP's. With the replica's sink
-scaled, the well current read 1.281 uA at 0.223 V of VBS, the swing being larger. The divider's
-bottom leg at 25.5 um gave 0.943 uA and 0.211 V, and at 24.5 um 0.826 uA and 0.206 V (trial runs),
-0.790 uA and 0.205 V on the final extraction. Note that the well window is now narrow on both
-sides, and a smaller source perimeter of M3/M4 in the redrawn pairs is what would widen it.
+while M3 carried 19 % more, so PW was set from a smaller VGS than SP's. With the replica's sink
+scaled, the well current read 1.281 uA at 0.223 V of VBS, the swing being larger, and the
+divider's bottom leg at 24.5 um gave 0.826 uA at 0.206 V. At 93 units the bottom leg at 25.5 um
+gives 0.704 uA at 0.209 V. Note that a smaller source perimeter of M3/M4 in the redrawn pairs is
+what would widen this window.
 
 **The coupling-inductor read fails with the wiring at the slow corners.** With the wiring
 estimates in, the susceptance between the pairs stays capacitive over the whole 4.5 to
 32.5 GHz sweep (it comes within 0.26 mS of zero near 15.4 GHz), so `mode_conductance` finds no
 resonance and the gm run fails. This happened in 28 of 30 samples at ss_cold on today's core,
 in all 30 samples at ss_hot with the tail at 100 units, and in the nominal ss_hot run of the
-99-unit core (scratch configurations). The
-fifth corner and ss_hot nominal on today's core still resonate. The read must be settled before
-the wiring lands, for example by taking the least conductance of the sweep when no mode exists,
-with tests for both cases. It has not been changed.
+99-unit core (scratch configurations). The fifth corner and ss_hot nominal on today's core still
+resonate. The read must be settled before the wiring lands, for example by taking the least
+conductance of the sweep when no mode exists, with tests for both cases. It has not been
+changed.
 
 ## Well junctions as the kit's diode
 

@@ -524,13 +524,18 @@ def start_ratio(freq, y_on, y_off):
 
 
 def mode_conductance(freq, y):
-    """Conductance at the first parallel resonance of a port, and the least conductance of the sweep."""
+    """Conductance at the first parallel resonance of a port, and the least conductance of the sweep.
+
+    A port whose susceptance never crosses zero in the sweep has no mode there to start. Its
+    figure is then the least conductance of the sweep, which bounds any mode from below, and
+    f_hz is None.
+    """
     freq, y = _series(freq, y, "freq", "y", allow_complex=True)
     found = resonances(freq, y.imag)
+    g_min = float(y.real.min())
     if not found:
-        raise MeasurementError("no parallel resonance in the sweep")
-    return {"f_hz": found[0], "g_s": float(np.interp(found[0], freq, y.real)),
-            "g_min_s": float(y.real.min())}
+        return {"f_hz": None, "g_s": g_min, "g_min_s": g_min}
+    return {"f_hz": found[0], "g_s": float(np.interp(found[0], freq, y.real)), "g_min_s": g_min}
 
 
 # step response

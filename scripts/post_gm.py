@@ -35,7 +35,11 @@ for tuning in TUNING:
     # the mode that the coupling inductors set, seen between the pairs
     freq, between = load(run, f"gm_lc_{tuning}_1.dat")
     mode = measure.mode_conductance(freq, between)
-    print(f"lc_mode_{label}_ghz = {mode['f_hz'] / 1e9:.3f}")
+    if mode["f_hz"] is None:
+        print(f"lc_mode_found_{label} = 0")
+    else:
+        print(f"lc_mode_found_{label} = 1")
+        print(f"lc_mode_{label}_ghz = {mode['f_hz'] / 1e9:.3f}")
     print(f"lc_port_g_min_{label}_ms = {1e3 * mode['g_min_s']:.3f}")
     modes.append((tuning, mode["g_s"]))
 

@@ -110,7 +110,21 @@ def test_mode_conductance_sign_is_kept():
         assert result["g_s"] == pytest.approx(conductance, rel=1e-6)
 
 
-def test_mode_conductance_needs_a_resonance():
+def test_mode_conductance_without_a_resonance_takes_the_least_conductance():
     freq = 5e9 + 20e9 * np.linspace(0.0, 1.0, 401)
+    w = 2 * np.pi * freq
+    for low in (2e-3, -2e-3):
+        # conductance dipping to its least at 15 GHz, susceptance capacitive throughout
+        g = low + 1e-3 * ((freq - 15e9) / 10e9) ** 2
+        result = nm.mode_conductance(freq, g + 1j * w * 1e-12)
+        assert result["f_hz"] is None
+        assert result["g_s"] == pytest.approx(low, rel=1e-6)
+        assert result["g_min_s"] == pytest.approx(low, rel=1e-6)
+
+
+def test_mode_conductance_refuses_a_garbled_sweep():
+    freq = 5e9 + 20e9 * np.linspace(0.0, 1.0, 401)
+    y = 1e-3 + 1j * 2 * np.pi * freq * 1e-12
+    y[7] = np.nan
     with pytest.raises(MeasurementError):
-        nm.mode_conductance(freq, 1e-3 + 1j * 2 * np.pi * freq * 1e-12)
+        nm.mode_conductance(freq, y)

@@ -985,3 +985,32 @@ The bias bench now takes the diode's capacitance at the end of the well run in p
 fixed 190 fF. At ff_hot and 100 C well_current read 0.6887 uA against 0.6911 uA with the ideal
 capacitors, and the run took 14.8 s with no step-size warning (commit 903ec03). The junction
 leaks tens of pA at 100 C, well under the Colpitts sources' current.
+
+## Merged fingers and resistor bodies
+
+**The merged netlist swung too little and misread the coupling-inductor mode.** The first merge
+combined N fingers into one instance with nf = N. The kit's MOS carries one 50 Ohm body network
+per instance (rbodymod 1), so the merged device had one network where N fingers have N in
+parallel. At ss_hot band 000 swung 1.003 V merged against 1.135 V on Magic's own fingers, and
+the coupling-inductor mode read 12.1 against 9.6 mS. The merge now writes one instance of the
+finger's own width with m = N and mult = N, junctions divided by N. m keeps the N networks in
+parallel and mult gives the mismatch of N fingers, because m alone shares one draw (about
+sqrt(N) too wide) and mult alone leaves a device N times too small. In `tests/test_merge_mismatch.py`
+(8 fingers of 10 um at tt, 30 samples, seed 17) the merged device's current matches 8 separate
+instances (0.4654 mA), with a sigma of 2.22 % against 1.78 %, where m alone gives 5.90 %. On the
+extraction before the redraw `make merge-check` put the merge within 0.03 % in frequency and
+0.51 % in amplitude of the raw netlist at ss_hot and ff_hot, and the gm ratio and the mode's
+conductance equal.
+
+**Metal resistor bodies kept their capacitance off the net.** Magic puts each res_generic_m4/m5
+body's wire capacitance on a node of the body alone, which signoff ties to ground through
+1e15 Ohm. On a 60 um met4 strip with two 20 um segments that is 1.804 fF to the substrate per
+body, and 1.03 fF more to a crossing met5 body (`signoff extract` of a scratch layout). Only
+Magic's own `.ext` file ties a body node to its resistor, so `scripts/resistor_bodies.py` reads it
+from the extraction's run folder and moves half of each body capacitor onto each end of its
+resistor, a quarter to each end pair for a capacitor between two bodies. It fails when a node
+reached only by capacitors is left, or when that folder's files are missing or out of step.
+
+**The kit's mismatch seed in ngspice.** `set rndseed` in `.spiceinit` did not fix the kit's
+draws, while `.option seed=N` in the deck did. `reset` keeps a run's draw, so each sample needs
+its own run or its own instance.

@@ -41,6 +41,9 @@ INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.
 CON_SIDE, CBIAS_SIDE = 20.0, 10.0
 RBANK_W, RBANK_L = 0.35, 20.0
 
+# TAIL from the mirror to the pairs, a met4 resistor on the axis
+TAIL_W = 6.0
+
 # OUTP and OUTN run on met4 buses at -BUS_X and +BUS_X, over the inner edge of every tank MIM
 BUS_X, BUS_W = 15.5, 2.0
 MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the bus's via3 sit inside the capm
@@ -51,17 +54,18 @@ LAYERS = {
     "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "rpm": (86, 20),
+    "rpm": (86, 20), "via4": (71, 44), "met5": (72, 20), "rm4": (71, 13), "rm5": (72, 13),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut size, spacing and the enclosure that we keep on every side, by cut layer
 CUTS = {
     "licon": (0.17, 0.19, 0.08), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.085),
-    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09),
+    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09), "via4": (0.80, 0.80, 0.31),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3",
+          ("met4", "met5"): "via4"}
 
 GRID = 0.005
 
@@ -524,7 +528,33 @@ def draw_pairs(d, router, y):
         x1, x2 = side_box(sign, dnw_x - 0.235, half_span)
         d.box("met2", x1, vdd[0], x2, vdd[1])
         router.pin("vdd", side, sign * half_span, *vdd)
-    return dnw_top
+    router.take("tail")
+    return dnw_top, [span for net, span in tracks if net == "tail"]
+
+
+def resistor_body(d, layer, x1, y1, x2, y2, name):
+    """Metal under the kit's resistor marker between two taps; Magic extracts it as
+    res_generic_m4 or m5. Returns the segment's name, w and l (current along y)."""
+    marker = {"met4": "rm4", "met5": "rm5"}[layer]
+    d.box(layer, x1, y1, x2, y2)
+    d.box(marker, x1, y1, x2, y2)
+    return name, layer, snap(abs(x2 - x1)), snap(abs(y2 - y1))
+
+
+def draw_tail_line(d, mirror_spans, pair_spans):
+    """TAIL on met4 up the axis from the cascode rows to the M1/M2 rows, tapped at every tail
+    track on the way, with one resistor segment between the mirror and the pairs."""
+    half = TAIL_W / 2
+    for a, b in mirror_spans + pair_spans:
+        d.via("met2", "met4", -half, a, half, b)
+    low = min(a for a, _ in mirror_spans)
+    mirror_top = max(b for _, b in mirror_spans)
+    pair_bottom = min(a for a, _ in pair_spans)
+    high = max(b for _, b in pair_spans)
+    d.box("met4", -half, low, half, mirror_top)
+    d.box("met4", -half, pair_bottom, half, high)
+    d.label("met4", "tail", 0.0, high - 0.3)
+    return [resistor_body(d, "met4", -half, mirror_top, half, pair_bottom, "rtail")]
 
 
 def fingers(nf, drain, gate, source):
@@ -532,7 +562,7 @@ def fingers(nf, drain, gate, source):
     return ([source if index % 2 == 0 else drain for index in range(nf + 1)], [gate] * nf)
 
 
-def draw_group(d, router, y, kind, rows, exits, well="vdd"):
+def draw_group(d, router, y, kind, rows, exits, well="vdd", collect=None):
     """Rows stacked from y inside one tap ring: n rows in the substrate (ring at VSS), p rows in an
     n-well (ring at VDD). rows: (w, l, islands, track nets, gate nets, track width[, mirror]).
     Returns the top."""
@@ -548,6 +578,8 @@ def draw_group(d, router, y, kind, rows, exits, well="vdd"):
         top, found = draw_row(d, router, row_y, w, l, kind, islands, track_nets, gate_nets, exits, width, half_span,
                               mirror=mirror[0] if mirror else None)
         spans += found
+        if collect is not None:
+            collect += [(net, span) for net, span in found]
         row_y = top + 1.5
         if index < len(rows) - 1:
             # taps between the rows keep every diffusion within the latch-up distance
@@ -578,30 +610,15 @@ def draw_tail(d, router, y):
     half_c = fingers(third // 2, "tail", "vcb", "core_mid")
     reference = fingers(REF_NF, "ref_mid", "ibias", "vss")
     reference_c = fingers(REF_NF, "ibias", "vcb_bias", "ref_mid")
-    rows = [
-        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
-        (MIRROR_W, MIRROR_L, [half, reference, half], ["vss", "core_mid", "ref_mid"], ["vbn", "ibias"], 0.8),
-        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
-        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
-        (MIRROR_W, CASCODE_L, [half_c, reference_c, half_c], ["core_mid", "tail", "ref_mid", "ibias"],
-         ["vcb", "vcb_bias"], 0.56),
-        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
-        (BIAS_W, BIAS_L, [fingers(1, "pbias", "vbn", "vss")], ["vss", "pbias"], ["vbn"], 1.2),
-        (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
-         ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),
-        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
-         ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
-        (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
-    ]
-    y = draw_group(d, router, y, "n", rows, exits) + 3.0
-    rows = [
-        (BIAS_W, BIAS_L, [fingers(1, "pbias", "pbias", "vdd"), fingers(1, "vcb_bias", "pbias", "vdd")],
-         ["vdd", "pbias", "vcb_bias"], ["pbias"], 0.8),
-        (EN_W, 0.15, [fingers(EN1P_NF, "en_b", "en", "vdd"), fingers(EN2P_NF, "en_d", "en_b", "vdd")],
-         ["vdd", "en_b", "en_d"], ["en", "en_b"], 0.8),
-        (SWP_W, 0.15, [fingers(SWP_NF, "vcb_bias", "en_b", "vcb")], ["vcb", "vcb_bias"], ["en_b"], 1.2),
-    ]
-    y = draw_group(d, router, y, "p", rows, exits) + 3.0
+    # hold and compensation capacitors, two to a band
+    pairs = [((CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn")),
+             ((CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn")),
+             ((CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias")),
+             ((CDRAIN_SIDE, "vbn", "en_b"), (CGATE_SIDE, "vcb_bias", "en_d"))]
+    for (left_side, left_bottom, left_top), (right_side, right_bottom, right_top) in pairs:
+        top = mim(d, router, -left_side - 2.0, y, left_side, left_bottom, left_top, "L")
+        top = max(top, mim(d, router, 2.0, y, right_side, right_bottom, right_top, "R"))
+        y = top + 3.0
 
     # filter and cascode bias resistors in the substrate
     ring_bottom = y + 0.41
@@ -613,16 +630,34 @@ def draw_tail(d, router, y):
     router.pin("vss", "R", 5.0, ring_bottom + 6.0, ring_bottom + 7.0)
     y = ring_top + 3.0
 
-    # hold and compensation capacitors, two to a band
-    pairs = [((CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias")),
-             ((CDRAIN_SIDE, "vbn", "en_b"), (CGATE_SIDE, "vcb_bias", "en_d"))]
-    for (left_side, left_bottom, left_top), (right_side, right_bottom, right_top) in pairs:
-        top = mim(d, router, -left_side - 2.0, y, left_side, left_bottom, left_top, "L")
-        top = max(top, mim(d, router, 2.0, y, right_side, right_bottom, right_top, "R"))
-        y = top + 3.0
-    return y
+    rows = [
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "pbias", "vdd"), fingers(1, "vcb_bias", "pbias", "vdd")],
+         ["vdd", "pbias", "vcb_bias"], ["pbias"], 0.8),
+        (EN_W, 0.15, [fingers(EN1P_NF, "en_b", "en", "vdd"), fingers(EN2P_NF, "en_d", "en_b", "vdd")],
+         ["vdd", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (SWP_W, 0.15, [fingers(SWP_NF, "vcb_bias", "en_b", "vcb")], ["vcb", "vcb_bias"], ["en_b"], 1.2),
+    ]
+    y = draw_group(d, router, y, "p", rows, exits) + 3.0
+
+    rows = [
+        (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
+        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
+         ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
+         ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "vbn", "vss")], ["vss", "pbias"], ["vbn"], 1.2),
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, MIRROR_L, [half, reference, half], ["vss", "core_mid", "ref_mid"], ["vbn", "ibias"], 0.8),
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+        (MIRROR_W, CASCODE_L, [half_c, reference_c, half_c], ["core_mid", "tail", "ref_mid", "ibias"],
+         ["vcb", "vcb_bias"], 0.56),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+    ]
+    found = []
+    y = draw_group(d, router, y, "n", rows, exits, collect=found) + 3.0
+    router.take("tail")
+    return y, [span for net, span in found if net == "tail"]
 
 
 def tank_mim(d, sign, y, side):
@@ -694,7 +729,7 @@ def draw_core(d, router, y):
     OUTN on its mirror, over C1, Cc, the varactor couplers and the bank MIMs stacked above the
     deep n-well. The Cc and varactor gate nets, SP, SN and the bank nodes are joined by short
     local met3 trunks; everything else leaves as pins for the side trunks. Returns the top."""
-    dnw_top = draw_pairs(d, router, y)
+    dnw_top, pair_spans = draw_pairs(d, router, y)
     sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
     out = {-1: "outp", 1: "outn"}
     bus_bottom = {}
@@ -816,7 +851,7 @@ def draw_core(d, router, y):
         d.label("met4", out[sign], (x1 + x2) / 2, (bus_bottom[sign] + bus_top) / 2)
         near = MIM_INNER + C1_SIDE + 0.2
         d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
-    return y
+    return pair_spans
 
 
 def main():
@@ -828,9 +863,12 @@ def main():
     if not args.test:
         d = Drawing("nesvo_core")
         router = Router(d)
-        y = draw_tail(d, router, 0.0) + 6.0
-        y = draw_drivers(d, router, y) + 6.0
-        draw_core(d, router, y)
+        y, mirror_spans = draw_tail(d, router, 0.0)
+        y = draw_drivers(d, router, y + 6.0) + 6.0
+        pair_spans = draw_core(d, router, y)
+        segments = draw_tail_line(d, mirror_spans, pair_spans)
+        for name, layer, width, length in segments:
+            print(f"{name}: {layer} w={width:g} l={length:g}")
         # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
         edge = max(-bbox.left, bbox.right)

@@ -44,8 +44,16 @@ RBANK_W, RBANK_L = 0.35, 20.0
 # TAIL from the mirror to the pairs, a met4 resistor on the axis
 TAIL_W = 6.0
 
-# OUTP and OUTN run on met4 buses at -BUS_X and +BUS_X, over the inner edge of every tank MIM
+# Each tank MIM's top plate meets a met4 column at -BUS_X or +BUS_X, over its inner edge, and OUTP
+# and OUTN run on met5 buses from BUS5_IN to BUS5_OUT over those columns, tapped through via4.
 BUS_X, BUS_W = 15.5, 2.0
+BUS5_IN, BUS5_OUT = 2.0, 28.0
+TAP_H = 3.6
+
+# varactor arrays from VAR_GAP out on each side; their VTUNE and VMID collectors and the strap
+VAR_GAP = 8.0
+TUNE_COLLECTOR, MID_COLLECTOR = (5.3, 7.3), (2.5, 4.5)
+STRAP_W, STRAP_TAP = 2.0, 1.0
 MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the bus's via3 sit inside the capm
 DRIVER_MIM_X = 27.0
 
@@ -77,7 +85,7 @@ PORTS = {block: set(names.split()) for block, names in PORTS.items()}
 # trunk order outwards from the blocks; the tank nets stay local and get no trunk
 ORDER = ["xp", "xn", "tail", "vg", "vgx", "pw", "vdd", "vss", "vtune", "vmid", "vlo"]
 WIDTHS = {"vdd": 3.0, "vss": 3.0, "tail": 3.0, "xp": 2.0, "xn": 2.0}
-LOCAL = {"outp", "outn", "sp", "sn"}
+LOCAL = {"outp", "outn", "sp", "sn", "vtune", "vmid"}
 
 
 def snap(value):
@@ -262,7 +270,9 @@ def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
 
 
 def resistor(d, router, x, y, w, l, bottom, top, exit):
-    """res_high_po standing from y, centred on x; its ends leave as met2 pins on the exit side."""
+    """res_high_po standing from y, centred on x; its ends leave as met2 pins on the exit side, or on
+    the sides of a two-letter exit (bottom end first)."""
+    sides = exit * 2 if len(exit) == 1 else exit
     half = w / 2
     body = (y + 2.08, y + 2.08 + l)
     end = body[1] + 2.08
@@ -273,7 +283,7 @@ def resistor(d, router, x, y, w, l, bottom, top, exit):
     d.box("psdm", x - half - 0.11, y - 0.11, x + half + 0.11, end + 0.11)
     d.box("npc", x - half - 0.095, y - 0.095, x + half + 0.095, end + 0.095)
     slots = max(1, int((w - 0.35) / 0.71 + 1e-6) + 1)
-    for net, (a, b) in ((bottom, (y + 0.08, y + 2.08)), (top, (body[1], end - 0.08))):
+    for net, (a, b), exit in ((bottom, (y + 0.08, y + 2.08), sides[0]), (top, (body[1], end - 0.08), sides[1])):
         for slot in range(slots):
             cx = x + (slot - (slots - 1) / 2) * 0.71
             d.box("licon", cx - 0.095, a, cx + 0.095, b)
@@ -318,9 +328,11 @@ class Router:
     def pin(self, net, side, x, y1, y2):
         self.pins.append((net, side, snap(x + self.d.dx), snap(y1), snap(y2)))
 
-    def take(self, net, side=None):
-        """Remove a local net's pins from the routing and return them."""
-        mine = [pin for pin in self.pins if pin[0] == net and side in (None, pin[1])]
+    def take(self, net, side=None, sign=None):
+        """Remove a local net's pins from the routing and return them, only those on one side of
+        the axis if sign is given."""
+        mine = [pin for pin in self.pins if pin[0] == net and side in (None, pin[1])
+                and sign in (None, 1 if pin[2] > 0 else -1)]
         if not mine:
             raise ValueError(f"no pins for {net}")
         self.pins = [pin for pin in self.pins if pin not in mine]
@@ -660,13 +672,19 @@ def draw_tail(d, router, y):
     return y, [span for net, span in found if net == "tail"]
 
 
-def tank_mim(d, sign, y, side):
-    """A tank MIM on one side of the axis, its capm's inner edge under the bus there; the top plate
-    is contacted only by a via3 column under the bus. Returns the bottom plate's box."""
+def tank_mim(d, sign, y, side, taps, name):
+    """A tank MIM on one side of the axis, its capm's inner edge under the bus there. The top plate
+    is contacted only by a via3 column under the bus, with via4 to the bus at its middle, which is
+    the MIM's tap. Returns the bottom plate's box."""
     x1, x2 = sorted((sign * MIM_INNER, sign * (MIM_INNER + side)))
     d.box("capm", x1, y, x2, y + side)
     d.box("met3", x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2)
-    d.cuts("via3", sign * (BUS_X - BUS_W / 2), y + 0.16, sign * (BUS_X + BUS_W / 2), y + side - 0.16)
+    column = side_box(sign, BUS_X - BUS_W / 2, BUS_X + BUS_W / 2)
+    d.cuts("via3", column[0], y + 0.16, column[1], y + side - 0.16)
+    d.box("met4", column[0], y + 0.1, column[1], y + side - 0.1)
+    middle = y + side / 2
+    d.via("met4", "met5", column[0], middle - TAP_H / 2, column[1], middle + TAP_H / 2)
+    taps.append((name, middle - TAP_H / 2, middle + TAP_H / 2))
     return x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2
 
 
@@ -725,28 +743,29 @@ def draw_drivers(d, router, y):
 
 
 def draw_core(d, router, y):
-    """The pairs with the whole tank around them. OUTP runs on a met4 bus left of the axis and
-    OUTN on its mirror, over C1, Cc, the varactor couplers and the bank MIMs stacked above the
-    deep n-well. The Cc and varactor gate nets, SP, SN and the bank nodes are joined by short
-    local met3 trunks; everything else leaves as pins for the side trunks. Returns the top."""
+    """The pairs with the whole tank above them. From the deep n-well up: C1 with the VGX gate
+    resistors, Cc with the fixed MIM between them, the varactor couplers, the varactors on either
+    side of the axis with their strap, then the bank. OUTP and OUTN run on met5 buses over the MIMs'
+    inner edges, in resistor segments between the taps. Returns the TAIL spans of the M1/M2 rows
+    and the bus segments."""
     dnw_top, pair_spans = draw_pairs(d, router, y)
     sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
     out = {-1: "outp", 1: "outn"}
-    bus_bottom = {}
+    taps = {-1: [], 1: []}
     for sign, side, _, _ in sides:
         (_, _, x, y1, y2), = router.take(out[sign])
         far = BUS_X + BUS_W / 2
         x1, x2 = side_box(sign, abs(x), far)
         d.box("met2", x1, y1, x2, y2)
         x1, x2 = side_box(sign, BUS_X - BUS_W / 2, far)
-        d.via("met2", "met4", x1, y1, x2, y2)
-        bus_bottom[sign] = y1
+        d.via("met2", "met5", x1, y1, x2, y2)
+        taps[sign].append(("m3", y1, y2))
 
     # C1 and the VGX gate resistors
     y = dnw_top + 3.0
     gate_pins = {}
     for sign, side, mine, other in sides:
-        plate = tank_mim(d, sign, y, C1_SIDE)
+        plate = tank_mim(d, sign, y, C1_SIDE, taps[sign], "c1")
         source = f"s{mine}"
         near = MIM_INNER + C1_SIDE + 0.2
         join(d, router.take(source), *side_box(sign, near - 1.0, near), reach=[(plate[1], plate[1] + 1.0)])
@@ -762,52 +781,24 @@ def draw_core(d, router, y):
     # coupling capacitors, each on the side of the tank node that drives it
     y = top + 3.0
     for sign, _, _, _ in sides:
-        plate = tank_mim(d, sign, y, CC_SIDE)
+        plate = tank_mim(d, sign, y, CC_SIDE, taps[sign], "cc")
         near = MIM_INNER + C1_SIDE + 3.0
         join(d, gate_pins[sign], *side_box(sign, near, near + 1.0), reach=[(plate[1], plate[1] + 1.0)])
-    cc_bottom, top = y, y + CC_SIDE + 0.2
+    top = y + CC_SIDE + 0.2
 
-    # varactor couplers with the fixed capacitor between them; varactors and their gate resistors
-    # outside the couplers, from the Cc band up
+    # varactor couplers with the fixed capacitor between them
     y = top + 3.0
-    column_top = y + CVAR_SIDE
-    for sign, side, mine, other in sides:
-        gate = f"gv{mine}"
-        plate = tank_mim(d, sign, y, CVAR_SIDE)
-        edge = MIM_INNER + CVAR_SIDE + 0.2
-        rows = varactor_rows(gate)
-        half_span = group_half_span(rows)
-        outward, inward = side, "R" if side == "L" else "L"
-        exits = {"vmid": outward, "vtune": outward, gate: inward}
-        x = sign * (edge + 1.0 + 2.3)
-        end = resistor(d, router, x, cc_bottom + 1.0, RVAR_W, RVAR_L, gate, "vlo", outward)
-        tap_ring(d, x - 1.6, cc_bottom, x + 1.6, end + 1.0, "p")
-        with d.shifted(sign * (edge + 0.5 + half_span)):
-            group_top = draw_group(d, router, end + 2.5, "p", rows, exits, well="vmid")
-        column_top = max(column_top, group_top)
-        join(d, router.take(gate), *side_box(sign, edge, edge + 1.0), reach=[(plate[1], plate[3])])
+    couplers = {}
+    for sign, _, _, _ in sides:
+        couplers[sign] = tank_mim(d, sign, y, CVAR_SIDE, taps[sign], "cv")
+    draw_fixed(d, y + (CVAR_SIDE - CFIX_SIDE) / 2)
+    y += CVAR_SIDE + 0.2
 
-    # fixed capacitor: top plate to OUTP and bottom plate to OUTN, each by a short met4 strap
-    half = CFIX_SIDE / 2
-    fix_y = y + (CVAR_SIDE - CFIX_SIDE) / 2
-    middle = fix_y + half
-    d.box("capm", -half, fix_y, half, fix_y + CFIX_SIDE)
-    d.box("met3", -half - 0.2, fix_y - 0.2, half + 2.5, fix_y + CFIX_SIDE + 0.2)
-    d.cuts("via3", -half + 0.1, middle - 1.0, -half + 2.0, middle + 1.0)
-    d.box("met4", -BUS_X, middle - 1.0, -half + 2.0, middle + 1.0)
-    d.cuts("via3", half + 0.9, middle - 1.0, half + 2.5, middle + 1.0)
-    d.box("met4", half + 0.9, middle - 1.0, BUS_X, middle + 1.0)
-
-    # OUTN's bottom plate faces the substrate and OUTP's top plate does not. Two bare met3 plates
-    # on OUTP, on the axis above and below the MIM, give OUTP the same capacitance to VSS, so that
-    # a step on VSS does not reach the tank differentially. They keep the 1.34 um that capm.11
-    # asks from the capm and join the OUTP strap by a met4 column over the top plate.
-    reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
-    for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
-        d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
-        d.cuts("via3", -1.25, y1, 1.25, y2)
-    d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
-    y = max(column_top, y + CVAR_SIDE + 0.2) + 3.0
+    # coil ports just above the couplers, where the bank and the rest of the tank weigh about the same
+    port_y = y + 1.0
+    for sign in (-1, 1):
+        taps[sign].append(("port", port_y, port_y + TAP_H))
+    y = draw_varactors(d, router, y + 3.0 + TAP_H, couplers) + 3.0
 
     # bank units: switch on the axis, node resistors beside it, MIMs under the buses
     exits = {"vss": "LR"}
@@ -826,7 +817,7 @@ def draw_core(d, router, y):
             x = sign * 9.0
             end = resistor(d, router, x, y + 1.0, RBANK_W, RBANK_L, nodes[sign], f"bias{bit}", side)
             tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
-            tank_mim(d, sign, mim_y, CBANK_SIDE)
+            tank_mim(d, sign, mim_y, CBANK_SIDE, taps[sign], f"u{unit}")
             # The node trunk keeps 1.35 um from the capm, because Magic's capm.11 reads any met3
             # nearer than 1.34 um that is not the plate's own surround.
             x1, x2 = side_box(sign, 11.9, MIM_INNER)
@@ -835,7 +826,6 @@ def draw_core(d, router, y):
             # keep no schematic name. The labels give the extraction those names for the probes.
             d.label("met3", f"xtank_{BANK_UNITS[unit]}_{nodes[sign][:2]}", (x1 + x2) / 2, mim_y + 2.0)
             join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
-        bus_top = mim_y + CBANK_SIDE
 
         # the drivers' hold MIMs, outside the bank MIMs from the second unit up, where their pins
         # fall between the units' own
@@ -844,14 +834,99 @@ def draw_core(d, router, y):
             mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit - 1}", "R")
         y = end + 1.41 + 2.0
 
-    # the buses and the labels of the local ports
+    # the buses, in one resistor segment between each two taps, and the port labels
+    segments = []
     for sign, side, mine, _ in sides:
-        x1, x2 = side_box(sign, BUS_X - BUS_W / 2, BUS_X + BUS_W / 2)
-        d.box("met4", x1, bus_bottom[sign], x2, bus_top)
-        d.label("met4", out[sign], (x1 + x2) / 2, (bus_bottom[sign] + bus_top) / 2)
+        x1, x2 = side_box(sign, BUS5_IN, BUS5_OUT)
+        ordered = sorted(taps[sign], key=lambda tap: tap[1])
+        for name, y1, y2 in ordered:
+            d.box("met5", x1, y1, x2, y2)
+            if name == "port":
+                d.label("met5", out[sign], (x1 + x2) / 2, (y1 + y2) / 2)
+        port = [tap[0] for tap in ordered].index("port")
+        for index, ((low, _, low_top), (high, high_bottom, _)) in enumerate(zip(ordered, ordered[1:])):
+            # each segment is named after the tap farther from the port
+            far = low if index < port else high
+            segments.append(resistor_body(d, "met5", x1, low_top, x2, high_bottom, f"r{mine}_{far}"))
         near = MIM_INNER + C1_SIDE + 0.2
         d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
-    return pair_spans
+    return pair_spans, segments
+
+
+def draw_fixed(d, fix_y):
+    """Fixed capacitor on the axis: top plate to OUTP and bottom plate to OUTN, each by a short met4
+    strap to the couplers' tap columns."""
+    half = CFIX_SIDE / 2
+    middle = fix_y + half
+    d.box("capm", -half, fix_y, half, fix_y + CFIX_SIDE)
+    d.box("met3", -half - 0.2, fix_y - 0.2, half + 2.5, fix_y + CFIX_SIDE + 0.2)
+    d.cuts("via3", -half + 0.1, middle - 1.0, -half + 2.0, middle + 1.0)
+    d.box("met4", -BUS_X, middle - 1.0, -half + 2.0, middle + 1.0)
+    d.cuts("via3", half + 0.9, middle - 1.0, half + 2.5, middle + 1.0)
+    d.box("met4", half + 0.9, middle - 1.0, BUS_X, middle + 1.0)
+
+    # OUTN's bottom plate faces the substrate and OUTP's top plate does not. Two bare met3 plates
+    # on OUTP, on the axis above and below the MIM, give OUTP the same capacitance to VSS, so that
+    # a step on VSS does not reach the tank differentially. They keep the 1.34 um that capm.11
+    # asks from the capm and join the OUTP strap by a met4 column over the top plate.
+    reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
+    for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
+        d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
+        d.cuts("via3", -1.25, y1, 1.25, y2)
+    d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
+
+
+def draw_varactors(d, router, y, couplers):
+    """The two varactor arrays on either side of the axis, their gates dropping into the coupler
+    plates below and their gate resistors outside them. VTUNE and VMID leave each array on the axis
+    side for met3 collectors, which a met4 strap across the axis joins; the ports sit on the
+    strap's middle. Returns the top."""
+    top = y
+    segments = []
+    bars = {}
+    for sign, side, mine in ((-1, "L", "p"), (1, "R", "n")):
+        gate = f"gv{mine}"
+        rows = varactor_rows(gate)
+        half_span = group_half_span(rows)
+        inward, outward = ("R", "L") if side == "L" else ("L", "R")
+        exits = {"vmid": inward, "vtune": inward, gate: outward}
+        with d.shifted(sign * (VAR_GAP + half_span)):
+            group_top = draw_group(d, router, y, "p", rows, exits, well="vmid")
+        edge = VAR_GAP + 2 * half_span
+        x = sign * (edge + 3.6)
+        end = resistor(d, router, x, y, RVAR_W, RVAR_L, gate, "vlo", inward + outward)
+        tap_ring(d, x - 1.6, y - 1.0, x + 1.6, end + 1.0, "p")
+        plate = couplers[sign]
+        join(d, router.take(gate), *side_box(sign, edge + 0.5, edge + 1.5), reach=[(plate[3] - 1.0, plate[3])])
+        top = max(top, group_top, end + 1.41)
+        bars[sign] = group_top
+    strap_y = max(bars.values()) + 1.5
+    tune_y, mid_y, feed_y = strap_y, strap_y + STRAP_W + 1.5, strap_y + 2 * (STRAP_W + 1.5)
+    for sign in (-1, 1):
+        join(d, router.take("vtune", sign=sign), *side_box(sign, *TUNE_COLLECTOR),
+             reach=[(tune_y, tune_y + STRAP_W)])
+        join(d, router.take("vmid", "R" if sign < 0 else "L", sign), *side_box(sign, *MID_COLLECTOR),
+             reach=[(mid_y, mid_y + STRAP_W)])
+    for net, bar_y, (inner, outer) in (("vtune", tune_y, TUNE_COLLECTOR), ("vmid", mid_y, MID_COLLECTOR)):
+        d.box("met4", -STRAP_TAP, bar_y, STRAP_TAP, bar_y + STRAP_W)
+        d.label("met4", net, 0.0, bar_y + STRAP_W / 2)
+        for sign, mine in ((-1, "p"), (1, "n")):
+            x1, x2 = side_box(sign, inner, outer)
+            d.via("met3", "met4", x1, bar_y, x2, bar_y + STRAP_W)
+            x1, x2 = side_box(sign, STRAP_TAP, inner)
+            name = f"r{net}_{mine}"
+            d.box("met4", x1, bar_y, x2, bar_y + STRAP_W)
+            d.box("rm4", x1, bar_y, x2, bar_y + STRAP_W)
+            segments.append((name, "met4", snap(STRAP_W), snap(x2 - x1)))
+    d.strap_segments = segments
+
+    # VMID for the bit drivers, from the left trunk to the strap's middle above the VTUNE strap
+    feed_x = -(VAR_GAP + 2 * group_half_span(varactor_rows("gvp")) + 3.6 + 4.0)
+    d.via("met2", "met4", feed_x, feed_y, feed_x + 1.0, feed_y + STRAP_W)
+    router.pin("vmid", "L", feed_x, feed_y, feed_y + STRAP_W)
+    d.box("met4", feed_x, feed_y, STRAP_TAP / 2, feed_y + STRAP_W)
+    d.box("met4", -STRAP_TAP / 2, mid_y, STRAP_TAP / 2, feed_y + STRAP_W)
+    return max(top, feed_y + STRAP_W)
 
 
 def main():
@@ -865,8 +940,8 @@ def main():
         router = Router(d)
         y, mirror_spans = draw_tail(d, router, 0.0)
         y = draw_drivers(d, router, y + 6.0) + 6.0
-        pair_spans = draw_core(d, router, y)
-        segments = draw_tail_line(d, mirror_spans, pair_spans)
+        pair_spans, segments = draw_core(d, router, y)
+        segments += d.strap_segments + draw_tail_line(d, mirror_spans, pair_spans)
         for name, layer, width, length in segments:
             print(f"{name}: {layer} w={width:g} l={length:g}")
         # trunks at equal distances from the axis, so that both halves' stubs are alike

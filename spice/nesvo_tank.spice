@@ -1,21 +1,45 @@
 * NESVO tank: inversion-mode varactors and the 3-bit MIM bank
 
-.subckt nesvo_tank outp outn vtune b2 b1 b0 vmid vlo vdd vss
+.subckt nesvo_tank outp outn outp_cv outn_cv vtune b2 b1 b0 vmid vlo vdd vss
+
+* tank wiring, met5 bus segments from the coil ports to the coupler taps and up the bank, as drawn
+rp_cv outp outp_cv sky130_fd_pr__res_generic_m5 w=26 l=21.4
+rp_u0 outp outp_u0 sky130_fd_pr__res_generic_m5 w=26 l=64.24
+rp_u1 outp_u0 outp_u1 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rp_u2 outp_u1 outp_u2 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rp_u3 outp_u2 outp_u3 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rp_u4 outp_u3 outp_u4 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rp_u5 outp_u4 outp_u5 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rp_u6 outp_u5 outp_u6 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_cv outn outn_cv sky130_fd_pr__res_generic_m5 w=26 l=21.4
+rn_u0 outn outn_u0 sky130_fd_pr__res_generic_m5 w=26 l=64.24
+rn_u1 outn_u0 outn_u1 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_u2 outn_u1 outn_u2 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_u3 outn_u2 outn_u3 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_u4 outn_u3 outn_u4 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_u5 outn_u4 outn_u5 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+rn_u6 outn_u5 outn_u6 sky130_fd_pr__res_generic_m5 w=26 l=24.97
+
+* varactor strap across the axis, met4 from the ports in its middle to each array, as drawn
+rvtune_p vtune vtune_p sky130_fd_pr__res_generic_m4 w=2 l=4.3
+rvtune_n vtune vtune_n sky130_fd_pr__res_generic_m4 w=2 l=4.3
+rvmid_p vmid vmid_p sky130_fd_pr__res_generic_m4 w=2 l=1.5
+rvmid_n vmid vmid_n sky130_fd_pr__res_generic_m4 w=2 l=1.5
 
 * varactors
 * Diffusions at VTUNE, n-well at VMID, gate held at VLO through its resistor. The well sits
 * above the gate's peak, so the device never accumulates. We use the shortest channel because
 * its lower threshold puts the middle of the change near 0.75 V with the gate this low, which
 * a longer one would need a gate bias below VSS for.
-xcvp outp gvp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, four times the varactor's largest
-xcvn outn gvn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
-xvp vtune gvp vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02 $ span over 1.6 bank steps in the lowest band at ss_hot
-xvn vtune gvn vtune vmid sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
+xcvp outp_cv gvp sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, four times the varactor's largest
+xcvn outn_cv gvn sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+xvp vtune_p gvp vtune_p vmid_p sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02 $ span over 1.6 bank steps in the lowest band at ss_hot
+xvn vtune_n gvn vtune_n vmid_n sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98.6 as=100.05 pd=719.44 ps=730.02
 xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp outn sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ 0.06 pF, centres the extracted range: top 3.491 GHz at fs_hot_lv_high and 3.551 GHz at ss_hot, bottom 2.882 GHz at ff_hot
+xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25 $ 0.06 pF, centres the extracted range: top 3.491 GHz at fs_hot_lv_high and 3.551 GHz at ss_hot, bottom 2.882 GHz at ff_hot
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver
@@ -23,13 +47,13 @@ xd1 b1 on1 bias1 vmid vlo vdd vss nesvo_bank_driver
 xd2 b2 on2 bias2 vmid vlo vdd vss nesvo_bank_driver
 
 * band bank, B0 one unit, B1 two, B2 four
-xu0 outp outn on0 bias0 vss nesvo_bank_unit
-xu1a outp outn on1 bias1 vss nesvo_bank_unit
-xu1b outp outn on1 bias1 vss nesvo_bank_unit
-xu2a outp outn on2 bias2 vss nesvo_bank_unit
-xu2b outp outn on2 bias2 vss nesvo_bank_unit
-xu2c outp outn on2 bias2 vss nesvo_bank_unit
-xu2d outp outn on2 bias2 vss nesvo_bank_unit
+xu0 outp_u0 outn_u0 on0 bias0 vss nesvo_bank_unit
+xu1a outp_u1 outn_u1 on1 bias1 vss nesvo_bank_unit
+xu1b outp_u2 outn_u2 on1 bias1 vss nesvo_bank_unit
+xu2a outp_u3 outn_u3 on2 bias2 vss nesvo_bank_unit
+xu2b outp_u4 outn_u4 on2 bias2 vss nesvo_bank_unit
+xu2c outp_u5 outn_u5 on2 bias2 vss nesvo_bank_unit
+xu2d outp_u6 outn_u6 on2 bias2 vss nesvo_bank_unit
 .ends nesvo_tank
 
 * switch gate and switch node bias for one bit

@@ -40,6 +40,8 @@ SW_W, SW_NF = 5.0, 12
 INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.0
 CON_SIDE, CBIAS_SIDE = 20.0, 10.0
 RBANK_W, RBANK_L = 0.35, 20.0
+RBANK_X, RBANK_Y = 25.0, 3.6            # node resistors' inner end and height in the unit
+BANK_SPACE = 1.0
 
 # TAIL from the mirror to the pairs, a met4 resistor on the axis
 TAIL_W = 6.0
@@ -54,8 +56,7 @@ TAP_H = 3.6
 VAR_GAP = 8.0
 TUNE_COLLECTOR, MID_COLLECTOR = (5.3, 7.3), (2.5, 4.5)
 STRAP_W, STRAP_TAP = 2.0, 1.0
-MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the bus's via3 sit inside the capm
-DRIVER_MIM_X = 27.0
+MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the via3 column sits inside the capm
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -294,6 +295,34 @@ def resistor(d, router, x, y, w, l, bottom, top, exit):
         d.via("met1", "met2", x - pad, a - 0.08, x + pad, b + 0.08)
         router.pin(net, exit, x - pad if exit == "R" else x + pad, a - 0.08, b + 0.08)
     return end
+
+
+def lying_resistor(d, x, y, w, l, sign):
+    """res_high_po lying along x from x outwards (sign), centred on y. Returns the met2 pads of its
+    inner and outer ends as boxes."""
+    half = w / 2
+
+    def span(a, b, low, high):
+        x1, x2 = sorted((x + sign * a, x + sign * b))
+        return x1, y + low, x2, y + high
+
+    end = 2.08 + l + 2.08
+    d.box("poly", *span(0, end, -half, half))
+    d.box("polyres", *span(2.08, 2.08 + l, -half, half))
+    rpm = max(half + 0.2, 0.635)
+    d.box("rpm", *span(-0.2, end + 0.2, -rpm, rpm))
+    d.box("psdm", *span(-0.11, end + 0.11, -half - 0.11, half + 0.11))
+    d.box("npc", *span(-0.095, end + 0.095, -half - 0.095, half + 0.095))
+    pads = []
+    for a, b in ((0.08, 2.08), (2.08 + l, end - 0.08)):
+        d.box("licon", *span(a, b, -0.095, 0.095))
+        d.box("li", *span(a - 0.08, b + 0.08, -half, half))
+        d.cuts("mcon", *span(a - 0.08, b + 0.08, -half, half))
+        pad = max(half, 0.3)
+        box = span(a - 0.08, b + 0.08, -pad, pad)
+        d.via("met1", "met2", *box)
+        pads.append(box)
+    return pads
 
 
 def tap_strip(d, x1, y1, x2, y2, kind):
@@ -622,15 +651,22 @@ def draw_tail(d, router, y):
     half_c = fingers(third // 2, "tail", "vcb", "core_mid")
     reference = fingers(REF_NF, "ref_mid", "ibias", "vss")
     reference_c = fingers(REF_NF, "ibias", "vcb_bias", "ref_mid")
-    # hold and compensation capacitors, two to a band
-    pairs = [((CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias")),
-             ((CDRAIN_SIDE, "vbn", "en_b"), (CGATE_SIDE, "vcb_bias", "en_d"))]
-    for (left_side, left_bottom, left_top), (right_side, right_bottom, right_top) in pairs:
-        top = mim(d, router, -left_side - 2.0, y, left_side, left_bottom, left_top, "L")
-        top = max(top, mim(d, router, 2.0, y, right_side, right_bottom, right_top, "R"))
-        y = top + 3.0
+    # hold and compensation capacitors, with the bit drivers' own, in two columns
+    columns = {
+        "L": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"),
+              (CDRAIN_SIDE, "vbn", "en_b"), (CON_SIDE, "vss", "on0"), (CON_SIDE, "vss", "on1")],
+        "R": [(CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias"),
+              (CGATE_SIDE, "vcb_bias", "en_d"), (CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias0"),
+              (CBIAS_SIDE, "vss", "bias1"), (CBIAS_SIDE, "vss", "bias2")],
+    }
+    tops = []
+    for side, stack in columns.items():
+        column_y = y
+        for mim_side, bottom, top in stack:
+            x = -mim_side - 2.0 if side == "L" else 2.0
+            column_y = mim(d, router, x, column_y, mim_side, bottom, top, side) + 3.0
+        tops.append(column_y)
+    y = max(tops)
 
     # filter and cascode bias resistors in the substrate
     ring_bottom = y + 0.41
@@ -800,7 +836,7 @@ def draw_core(d, router, y):
         taps[sign].append(("port", port_y, port_y + TAP_H))
     y = draw_varactors(d, router, y + 3.0 + TAP_H, couplers) + 3.0
 
-    # bank units: switch on the axis, node resistors beside it, MIMs under the buses
+    # bank units: switch on the axis, MIMs under the buses, node resistors lying outside the MIMs
     exits = {"vss": "LR"}
     for unit, bit in enumerate(BANK_BITS):
         nodes = {-1: f"np{unit}", 1: f"nn{unit}"}
@@ -811,12 +847,9 @@ def draw_core(d, router, y):
                   fingers(SW_NF // 2, nodes[1], f"on{bit}", nodes[-1])]
         rows = [(SW_W, 0.15, halves, [nodes[-1], nodes[1], "vss"], [f"on{bit}"], 0.8,
                  {nodes[-1]: nodes[1], nodes[1]: nodes[-1]})]
-        draw_group(d, router, y + 6.0, "n", rows, exits)
-        mim_y = y + 8.0
+        top = draw_group(d, router, y, "n", rows, exits)
+        mim_y = y + 0.5
         for sign, side, _, _ in sides:
-            x = sign * 9.0
-            end = resistor(d, router, x, y + 1.0, RBANK_W, RBANK_L, nodes[sign], f"bias{bit}", side)
-            tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
             tank_mim(d, sign, mim_y, CBANK_SIDE, taps[sign], f"u{unit}")
             # The node trunk keeps 1.35 um from the capm, because Magic's capm.11 reads any met3
             # nearer than 1.34 um that is not the plate's own surround.
@@ -827,12 +860,13 @@ def draw_core(d, router, y):
             d.label("met3", f"xtank_{BANK_UNITS[unit]}_{nodes[sign][:2]}", (x1 + x2) / 2, mim_y + 2.0)
             join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
 
-        # the drivers' hold MIMs, outside the bank MIMs from the second unit up, where their pins
-        # fall between the units' own
-        if 1 <= unit <= 3:
-            mim(d, router, -DRIVER_MIM_X - CON_SIDE, y - 2.0, CON_SIDE, "vss", f"on{unit - 1}", "L")
-            mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit - 1}", "R")
-        y = end + 1.41 + 2.0
+            # node resistor, its inner end on a met3 tab from the plate's outer edge
+            inner, outer = lying_resistor(d, sign * RBANK_X, y + RBANK_Y, RBANK_W, RBANK_L, sign)
+            x1, x2 = side_box(sign, MIM_INNER + CBANK_SIDE, RBANK_X + 2.08)
+            d.box("met3", x1, inner[1], x2, inner[3])
+            d.cuts("via2", *inner)
+            router.pin(f"bias{bit}", side, outer[0] if side == "L" else outer[2], outer[1], outer[3])
+        y = top + BANK_SPACE
 
     # the buses, in one resistor segment between each two taps, and the port labels
     segments = []

@@ -64,6 +64,7 @@ layout:
 extract: layout
 	signoff extract layout/nesvo_core_extract.toml nesvo_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core.spice build/extracted/nesvo_core_merged.spice
+	$(PYTHON) scripts/wiring_resistance.py build/extracted/nesvo_core.spice
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/render.py build/layout/nesvo_core.gds doc/nesvo_core_layout.png

@@ -561,6 +561,11 @@ def draw_pairs(d, router, y):
     dnw_top = ring_top + 0.41 + 0.6 + 1.03
     deep_nwell(d, -dnw_x, dnw_bottom, dnw_x, dnw_top)
 
+    # the isolated p-wells are the deep n-well less its n-well ring and the strip between them
+    inner = dnw_x - 1.03
+    d.wells = {"tail": (dnw_bottom + 1.03, strip[0]), "pw": (strip[1], dnw_top - 1.03)}
+    d.wells = {net: (2 * inner * (top - bottom), 2 * (2 * inner + top - bottom)) for net, (bottom, top) in d.wells.items()}
+
     # the ring at VDD, through the n-well strip's height
     vdd = (strip[0] + 0.3, strip[1] - 0.3)
     for sign, side in ((-1, "L"), (1, "R")):
@@ -978,6 +983,8 @@ def main():
         segments += d.strap_segments + draw_tail_line(d, mirror_spans, pair_spans)
         for name, layer, width, length in segments:
             print(f"{name}: {layer} w={width:g} l={length:g}")
+        for net, (area, perimeter) in d.wells.items():
+            print(f"{net} p-well: area {area:.1f} um2, perimeter {perimeter:.1f} um")
         # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
         edge = max(-bbox.left, bbox.right)

@@ -152,13 +152,15 @@ SPLIT_GAP = 2.5               # half the opening of a split track
 AXIS_GAP = 2.0                # between the halves of a mirrored row, room for the track crossovers
 
 
-def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror=None):
+def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror=None, both_ends=False):
     """Islands of fingers side by side from x0, diffusion from y0 to y0 + w, gates contacted above.
 
     islands: (strips, gates) per island, nets of the nf + 1 source/drain strips and of the nf gates.
     tracks and gate_tracks: net -> (y1, y2) of the met2 tracks across the row and above it.
     mirror: pairs of nets whose tracks trade heights right of the axis, so that the row's right
     half is the mirror image of its left half.
+    both_ends: a second contact bar under the diffusion, joined to the top bar by a met1 riser in the
+    gap beside the island (the outer gap on each half), for islands whose gates share one net.
     Returns the x extent of the diffusion and the top of the gate contacts.
     """
     right_tracks = {net: tracks[(mirror or {}).get(net, net)] for net in tracks}
@@ -203,6 +205,20 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror
             right_gate = x + STRIP_EDGE + 0.165 + end * pitch + l
             gate_contact(d, left, right_gate, bar_bottom, (right_gates if left > 0 else gate_tracks)[gates[index]])
             index = end + 1
+        if both_ends:
+            if len(set(gates)) != 1:
+                raise ValueError("gates contacted at both ends need one gate net to an island")
+            low_bar = y0 - 0.28 - BAR
+            first_gate = x + STRIP_EDGE + 0.165
+            last_gate = first_gate + (nf - 1) * pitch + l
+            for index in range(nf):
+                left = first_gate + index * pitch
+                d.box("poly", left, low_bar + BAR - 0.01, left + l, y0)
+            bar_x1, bar_x2 = gate_bar(d, first_gate, last_gate, low_bar)
+            riser = x - gap / 2 if (x + right) / 2 < 0 else right + gap / 2
+            d.box("met1", riser - 0.13, low_bar, riser + 0.13, bar_bottom + BAR)
+            for level in (low_bar, bar_bottom):
+                d.box("met1", min(riser - 0.13, bar_x1), level, max(riser + 0.13, bar_x2), level + BAR)
         x = right + (AXIS_GAP if mirror and island == len(islands) // 2 - 1 else gap)
     d.box(implant, x0 - 0.125, y0 - 0.125, x - gap + 0.125, y0 + w + 0.125)
     return x0, x - gap, bar_bottom + BAR
@@ -210,6 +226,18 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror
 
 def gate_contact(d, x1, x2, y, track):
     """Poly bar from x1 to x2 at y with its contacts, and a met1 riser to the gate track."""
+    x1, x2 = gate_bar(d, x1, x2, y)
+    y1, y2 = track
+    d.box("met1", x1, y, x2, max(y + BAR, y2))
+    vias = max(1, int((x2 - x1 - 0.17 - 0.15) / 0.32) + 1)
+    left = (x1 + x2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
+    for column in range(vias):
+        vx = left + column * 0.32
+        d.cuts("via1", vx - 0.1, y1, vx + 0.25, y2)
+
+
+def gate_bar(d, x1, x2, y):
+    """Poly bar from x1 to x2 at y, contacted up to met1 along its length. Returns its x extent."""
     if x2 - x1 < 0.33:
         middle = (x1 + x2) / 2
         x1, x2 = middle - 0.165, middle + 0.165
@@ -226,13 +254,8 @@ def gate_contact(d, x1, x2, y, track):
     for column in range(count):
         cx = first + column * 0.36
         d.box("mcon", cx, y + 0.14, cx + 0.17, y + 0.31)
-    y1, y2 = track
-    d.box("met1", x1, y, x2, max(y + BAR, y2))
-    vias = max(1, int((x2 - x1 - 0.17 - 0.15) / 0.32) + 1)
-    left = (x1 + x2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
-    for column in range(vias):
-        vx = left + column * 0.32
-        d.cuts("via1", vx - 0.1, y1, vx + 0.25, y2)
+    d.box("met1", x1, y, x2, y + BAR)
+    return x1, x2
 
 
 def tap_ring(d, x1, y1, x2, y2, kind, width=0.41):
@@ -451,7 +474,7 @@ def row_width(islands, l, gap=0.6, mirror=None):
 
 
 def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span, mirror=None,
-             flip=(), split=()):
+             flip=(), split=(), both_ends=False):
     """A centred row with its tracks drawn to +-half_span and led out; returns the row's top.
     mirror: pairs of nets on neighbouring tracks that trade heights at the axis (see mos_row).
     flip: nets whose crossovers are drawn mirrored. split: tracks left open over the crossovers."""
@@ -466,7 +489,7 @@ def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, tr
         y = max(b for _, b in tracks.values()) + 0.6
     # gate tracks that cross over need room for the hop between them
     gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 1.0 if mirror else 0.45)
-    mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror)
+    mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror, both_ends=both_ends)
     spans = list(tracks.items()) + list(gates.items())
     for net, (a, b) in spans:
         if net in split:
@@ -536,7 +559,7 @@ def draw_pairs(d, router, y):
     for index, islands in enumerate(tail_rows):
         top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
                               ["tail", "gp", "gn"], exits, 2.0, half_span, mirror=TAIL_MIRROR,
-                              flip=set(TAIL_MIRROR) if index % 2 else ())
+                              flip=set(TAIL_MIRROR) if index % 2 else (), both_ends=True)
         tracks += found
         row_y = top + 1.5
     ring_top = row_y - 1.5 + 0.8
@@ -554,7 +577,7 @@ def draw_pairs(d, router, y):
     # on either side of it, which would otherwise meet it unequally
     top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["outp", "outn", "pw", "sp", "sn"],
                           ["vg", "pw"], exits, 1.7, half_span, mirror=COLPITTS_MIRROR, split={"pw"},
-                          flip={"sp", "sn"})
+                          flip={"sp", "sn"}, both_ends=True)
     ring_top = top + 0.8
     tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
     tie_ring(d, -ring_x, ring_x, found, "pw")

@@ -29,10 +29,10 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 5.25
+CFIX_SIDE = 4.9
 # OUTP plates beside the fixed MIM. Re-size them from the extraction whenever CFIX_SIDE changes,
 # because they stand in for the MIM's bottom-plate capacitance to VSS.
-FIX_BALANCE, BALANCE_HALF_W = 0.5, 2.0
+FIX_BALANCE, BALANCE_HALF_W = 0.4, 1.75
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0

@@ -22,6 +22,8 @@ CAS_W = 4.0                            # xmbias_c and xmpull, one row
 RBIAS_W, RBIAS_L = 0.35, 9.0
 CVCB_SIDE, CPBIAS_SIDE, CVBN_SIDE = 60.0, 11.0, 60.0
 CGATE_SIDE, CDRAIN_SIDE = 18.0, 7.0
+MIM_COLUMN_X, MIM_TRIES = 4.5, 400     # capm's inner edge, clear of the TAIL line on the axis
+DRIVER_MIM_X = 30.0                     # beside the pairs and C1, outside the met5 buses
 EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 2, 1, 2, 1
 SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 
@@ -29,10 +31,10 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 4.9
+CFIX_SIDE = 4.2
 # OUTP plates beside the fixed MIM. Re-size them from the extraction whenever CFIX_SIDE changes,
 # because they stand in for the MIM's bottom-plate capacitance to VSS.
-FIX_BALANCE, BALANCE_HALF_W = 0.4, 1.75
+FIX_BALANCE, BALANCE_HALF_W = 0.4, 1.25
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
@@ -41,7 +43,7 @@ INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.
 CON_SIDE, CBIAS_SIDE = 20.0, 10.0
 RBANK_W, RBANK_L = 0.35, 20.0
 RBANK_X, RBANK_Y = 25.0, 3.6            # node resistors' inner end and height in the unit
-BANK_SPACE = 1.0
+BANK_SPACE = 0.8
 
 # TAIL from the mirror to the pairs, a met4 resistor on the axis
 TAIL_W = 6.0
@@ -87,6 +89,7 @@ PORTS = {block: set(names.split()) for block, names in PORTS.items()}
 ORDER = ["xp", "xn", "tail", "vg", "vgx", "pw", "vdd", "vss", "vtune", "vmid", "vlo"]
 WIDTHS = {"vdd": 3.0, "vss": 3.0, "tail": 3.0, "xp": 2.0, "xn": 2.0}
 LOCAL = {"outp", "outn", "sp", "sn", "vtune", "vmid"}
+TRUNK_SPACE, STRAP, STRAP_SPACE = 0.6, 1.2, 0.8
 
 
 def snap(value):
@@ -275,17 +278,19 @@ def tap_ring(d, x1, y1, x2, y2, kind, width=0.41):
             d.cuts("mcon", a + 0.5, b, c - 0.5, e)
 
 
-def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
-    """cap_mim_m3_1 with its capm at (x, y); the plates leave as met2 pins on the exit side."""
+def mim(d, router, x, y, side, bottom, top, exit, top_exit=None, tab=0.0):
+    """cap_mim_m3_1 with its capm at (x, y); the plates leave as met2 pins on the exit side, the
+    bottom plate from a tab tab um up its side."""
     top_exit = top_exit or exit
     d.box("capm", x, y, x + side, y + side)
     d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
 
     # bottom plate tab beside the plate, top plate strap up one edge and out above it
+    tab_y = tab
     tab = (x - 2.7, x - 0.2) if exit == "L" else (x + side + 0.2, x + side + 2.7)
     riser = (x + 0.1, x + 2.6) if top_exit == "L" else (x + side - 2.6, x + side - 0.1)
-    d.via("met2", "met3", tab[0], y - 0.2, tab[1], y + 2.3)
-    router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2, y + 2.3)
+    d.via("met2", "met3", tab[0], y - 0.2 + tab_y, tab[1], y + 2.3 + tab_y)
+    router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2 + tab_y, y + 2.3 + tab_y)
     d.cuts("via3", riser[0], y + 0.16, riser[1], y + side - 0.16)
     d.box("met4", riser[0], y + 0.1, riser[1], y + side + 4.0)
     d.via("met2", "met4", riser[0], y + side + 1.6, riser[1], y + side + 4.0)
@@ -416,18 +421,18 @@ class Router:
                 else:
                     column = {"x": x, "width": width, "spans": []}
                     columns.append(column)
-                    x += sign * (width + 1.0)
+                    x += sign * (width + TRUNK_SPACE)
                 column["spans"].append(span)
                 a = column["x"]
                 trunks[(net, side)] = (min(a, a + sign * column["width"]), max(a, a + sign * column["width"]))
         straps = sorted(net for net in nets if (net, "L") in trunks and (net, "R") in trunks)
-        strap_y = {net: bottom - index * 3.0 for index, net in enumerate(straps)}
+        strap_y = {net: bottom - index * (STRAP + STRAP_SPACE) for index, net in enumerate(straps)}
         for (net, side), (a, b) in trunks.items():
             mine = [pin for pin in self.pins if pin[0] == net and pin[1] == side]
             low = min(pin[3] for pin in mine)
             high = max(pin[4] for pin in mine)
             if net in strap_y:
-                low = strap_y[net] - 2.0
+                low = strap_y[net] - STRAP
             d.box("met3", a, low, b, high)
             for _, _, x, y1, y2 in mine:
                 d.box("met2", min(x, a), y1, max(x, b), y2)
@@ -436,10 +441,10 @@ class Router:
                 d.label("met3", net, (a + b) / 2, high - 0.5)
         for net, y in strap_y.items():
             (a, _), (_, b) = trunks[(net, "L")], trunks[(net, "R")]
-            d.box("met4", a, y - 2.0, b, y)
+            d.box("met4", a, y - STRAP, b, y)
             for side in "LR":
-                d.via("met3", "met4", *trunks[(net, side)][:1], y - 2.0, trunks[(net, side)][1], y)
-        return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - 2.0
+                d.via("met3", "met4", *trunks[(net, side)][:1], y - STRAP, trunks[(net, side)][1], y)
+        return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - STRAP
 
 
 # The pairs' rows are mirror images about the axis, M1's tracks on the right where M2's are on
@@ -667,8 +672,8 @@ def draw_group(d, router, y, kind, rows, exits, well="vdd", collect=None):
 
 
 def draw_tail(d, router, y):
-    """Core tail mirror with its reference in the middle of the array, bias branch, EN switching and
-    the hold capacitors; returns the top."""
+    """Core tail mirror with its reference in the middle of the array, bias branch and EN switching,
+    with the cascode rows on top. Returns the top and the cascode rows' TAIL tracks."""
     exits = {"ibias": "L", "ref_mid": "L", "vbn": "L", "pbias": "L", "cas_source": "L", "tail": "L",
              "vss": "LR", "en": "R", "en_b": "R", "en_d": "R", "vcb": "R", "vcb_bias": "R",
              "core_mid": "R", "vdd": "R"}
@@ -679,23 +684,6 @@ def draw_tail(d, router, y):
     half_c = fingers(third // 2, "tail", "vcb", "core_mid")
     reference = fingers(REF_NF, "ref_mid", "ibias", "vss")
     reference_c = fingers(REF_NF, "ibias", "vcb_bias", "ref_mid")
-    # hold and compensation capacitors, with the bit drivers' own, in two columns
-    columns = {
-        "L": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"),
-              (CDRAIN_SIDE, "vbn", "en_b"), (CON_SIDE, "vss", "on0"), (CON_SIDE, "vss", "on1")],
-        "R": [(CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias"),
-              (CGATE_SIDE, "vcb_bias", "en_d"), (CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias0"),
-              (CBIAS_SIDE, "vss", "bias1"), (CBIAS_SIDE, "vss", "bias2")],
-    }
-    tops = []
-    for side, stack in columns.items():
-        column_y = y
-        for mim_side, bottom, top in stack:
-            x = -mim_side - 2.0 if side == "L" else 2.0
-            column_y = mim(d, router, x, column_y, mim_side, bottom, top, side) + 3.0
-        tops.append(column_y)
-    y = max(tops)
-
     # filter and cascode bias resistors in the substrate
     ring_bottom = y + 0.41
     end = resistor(d, router, -3.0, ring_bottom + 1.5, RFILTER_W, RFILTER_L, "ibias", "vbn", "L")
@@ -734,6 +722,49 @@ def draw_tail(d, router, y):
     y = draw_group(d, router, y, "n", rows, exits, collect=found) + 3.0
     router.take("tail")
     return y, [span for net, span in found if net == "tail"]
+
+
+def mim_columns(d, router, y, columns, inner_x):
+    """MIMs stacked in a column on each side from y, the capm's inner edge inner_x from the axis,
+    over rows that use no metal above met2. Each MIM moves up until its pins clear the pins already
+    on its side. columns: side -> (side length, bottom net, top net) from the bottom. Returns the
+    top."""
+    tops = []
+    for side, stack in columns.items():
+        column_y = y
+        for mim_side, bottom, top in stack:
+            # outer edges aligned, so that every tab and riser lies outside the rows below
+            outer = inner_x + max(size for size, _, _ in stack)
+            x = -outer if side == "L" else outer - mim_side
+            # pins of the same net keep clear too, or their trunk vias would overlap
+            def clear(a, b):
+                return all(pin[1] != side or pin[3] > b + 0.5 or pin[4] < a - 0.5 for pin in router.pins)
+
+            for _ in range(MIM_TRIES):
+                tabs = [0.25 * step for step in range(int((mim_side - 2.1) / 0.25) + 1)]
+                free = [tab for tab in tabs if clear(column_y - 0.2 + tab, column_y + 2.3 + tab)]
+                if free and clear(column_y + mim_side + 1.6, column_y + mim_side + 4.0):
+                    break
+                column_y += 0.25
+            else:
+                raise ValueError(f"no room for the {top} MIM on side {side}")
+            column_y = mim(d, router, x, column_y, mim_side, bottom, top, side, tab=free[0]) + 3.0
+        tops.append(column_y)
+    return max(tops)
+
+
+# The tail's hold and compensation MIMs over the driver and tail rows, each on the side where its
+# nets already leave the rows, so that few nets need trunks on both sides
+TAIL_MIMS = {
+    "L": [(CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"),
+          (CPBIAS_SIDE, "vdd", "pbias"), (CDRAIN_SIDE, "vbn", "en_b")],
+    "R": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CGATE_SIDE, "vcb_bias", "en_d")],
+}
+# the bit drivers' hold MIMs beside the pairs and C1
+DRIVER_MIMS = {
+    "L": [(CON_SIDE, "vss", "on0"), (CON_SIDE, "vss", "on1"), (CBIAS_SIDE, "vss", "bias0")],
+    "R": [(CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias1"), (CBIAS_SIDE, "vss", "bias2")],
+}
 
 
 def tank_mim(d, sign, y, side, taps, name):
@@ -813,6 +844,7 @@ def draw_core(d, router, y):
     inner edges, in resistor segments between the taps. Returns the TAIL spans of the M1/M2 rows
     and the bus segments."""
     dnw_top, pair_spans = draw_pairs(d, router, y)
+    driver_mims_top = mim_columns(d, router, y, DRIVER_MIMS, DRIVER_MIM_X)
     sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
     out = {-1: "outp", 1: "outn"}
     taps = {-1: [], 1: []}
@@ -844,6 +876,8 @@ def draw_core(d, router, y):
 
     # coupling capacitors, each on the side of the tank node that drives it
     y = top + 3.0
+    if driver_mims_top > y:
+        raise ValueError("the drivers' hold MIMs reach the coupling capacitors")
     for sign, _, _, _ in sides:
         plate = tank_mim(d, sign, y, CC_SIDE, taps[sign], "cc")
         near = MIM_INNER + C1_SIDE + 3.0
@@ -1000,8 +1034,10 @@ def main():
     if not args.test:
         d = Drawing("nesvo_core")
         router = Router(d)
-        y, mirror_spans = draw_tail(d, router, 0.0)
-        y = draw_drivers(d, router, y + 6.0) + 6.0
+        # the drivers at the bottom, so that the cascode rows sit close under the pairs
+        y = draw_drivers(d, router, 0.0)
+        y, mirror_spans = draw_tail(d, router, y + 6.0)
+        y = max(y, mim_columns(d, router, 0.0, TAIL_MIMS, MIM_COLUMN_X)) + 6.0
         pair_spans, segments = draw_core(d, router, y)
         segments += d.strap_segments + draw_tail_line(d, mirror_spans, pair_spans)
         for name, layer, width, length in segments:

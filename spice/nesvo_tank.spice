@@ -5,20 +5,20 @@
 * tank wiring, met5 bus segments from the coil ports to the coupler taps and up the bank, as drawn
 rp_cv outp outp_cv sky130_fd_pr__res_generic_m5 w=26 l=21.4
 rp_u0 outp outp_u0 sky130_fd_pr__res_generic_m5 w=26 l=56.74
-rp_u1 outp_u0 outp_u1 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rp_u2 outp_u1 outp_u2 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rp_u3 outp_u2 outp_u3 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rp_u4 outp_u3 outp_u4 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rp_u5 outp_u4 outp_u5 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rp_u6 outp_u5 outp_u6 sky130_fd_pr__res_generic_m5 w=26 l=7.25
+rp_u1 outp_u0 outp_u1 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rp_u2 outp_u1 outp_u2 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rp_u3 outp_u2 outp_u3 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rp_u4 outp_u3 outp_u4 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rp_u5 outp_u4 outp_u5 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rp_u6 outp_u5 outp_u6 sky130_fd_pr__res_generic_m5 w=26 l=7.05
 rn_cv outn outn_cv sky130_fd_pr__res_generic_m5 w=26 l=21.4
 rn_u0 outn outn_u0 sky130_fd_pr__res_generic_m5 w=26 l=56.74
-rn_u1 outn_u0 outn_u1 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rn_u2 outn_u1 outn_u2 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rn_u3 outn_u2 outn_u3 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rn_u4 outn_u3 outn_u4 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rn_u5 outn_u4 outn_u5 sky130_fd_pr__res_generic_m5 w=26 l=7.25
-rn_u6 outn_u5 outn_u6 sky130_fd_pr__res_generic_m5 w=26 l=7.25
+rn_u1 outn_u0 outn_u1 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rn_u2 outn_u1 outn_u2 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rn_u3 outn_u2 outn_u3 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rn_u4 outn_u3 outn_u4 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rn_u5 outn_u4 outn_u5 sky130_fd_pr__res_generic_m5 w=26 l=7.05
+rn_u6 outn_u5 outn_u6 sky130_fd_pr__res_generic_m5 w=26 l=7.05
 
 * varactor strap across the axis, met4 from the ports in its middle to each array, as drawn
 rvtune_p vtune vtune_p sky130_fd_pr__res_generic_m4 w=2 l=4.3
@@ -39,7 +39,7 @@ xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=4.9 l=4.9 $ 0.06 pF, centres the extracted range: top 3.491 GHz at fs_hot_lv_high and 3.551 GHz at ss_hot, bottom 2.882 GHz at ff_hot
+xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 0.06 pF, centres the extracted range: top 3.491 GHz at fs_hot_lv_high and 3.551 GHz at ss_hot, bottom 2.882 GHz at ff_hot
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver

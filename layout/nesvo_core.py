@@ -1,4 +1,4 @@
-"""NESVO core layout: the tail mirror, the bit drivers, and the pairs in deep n-well with the tank around them, drawn from shapes."""
+"""NESVO core layout: bit drivers, tail mirror and their MIMs, then the pairs in deep n-well under the tank, drawn from shapes."""
 import argparse
 from contextlib import contextmanager
 from pathlib import Path
@@ -89,7 +89,7 @@ PORTS = {block: set(names.split()) for block, names in PORTS.items()}
 ORDER = ["xp", "xn", "tail", "vg", "vgx", "pw", "vdd", "vss", "vtune", "vmid", "vlo"]
 WIDTHS = {"vdd": 3.0, "vss": 3.0, "tail": 3.0, "xp": 2.0, "xn": 2.0}
 LOCAL = {"outp", "outn", "sp", "sn", "vtune", "vmid"}
-TRUNK_SPACE, STRAP, STRAP_SPACE = 0.6, 1.2, 0.8
+TRUNK_SPACE, STRAP, STRAP_SPACE = 0.5, 1.2, 0.6
 
 
 def snap(value):
@@ -603,6 +603,8 @@ def draw_pairs(d, router, y):
         d.box("met2", x1, vdd[0], x2, vdd[1])
         router.pin("vdd", side, sign * half_span, *vdd)
     router.take("tail")
+    # TAIL runs over every gp/gn crossover, so the hops of both rows see it alike
+    d.tail_cover = max(b for net, (_, b) in tracks if net in ("gp", "gn"))
     return dnw_top, [span for net, span in tracks if net == "tail"]
 
 
@@ -626,7 +628,7 @@ def draw_tail_line(d, mirror_spans, pair_spans):
     pair_bottom = min(a for a, _ in pair_spans)
     high = max(b for _, b in pair_spans)
     d.box("met4", -half, low, half, mirror_top)
-    d.box("met4", -half, pair_bottom, half, high)
+    d.box("met4", -half, pair_bottom, half, max(high, d.tail_cover))
     d.label("met4", "tail", 0.0, high - 0.3)
     return [resistor_body(d, "met4", -half, mirror_top, half, pair_bottom, "rtail")]
 
@@ -724,31 +726,48 @@ def draw_tail(d, router, y):
     return y, [span for net, span in found if net == "tail"]
 
 
-def mim_columns(d, router, y, columns, inner_x):
+def mim_columns(d, router, y, columns, inner_x, mirrored=False):
     """MIMs stacked in a column on each side from y, the capm's inner edge inner_x from the axis,
     over rows that use no metal above met2. Each MIM moves up until its pins clear the pins already
-    on its side. columns: side -> (side length, bottom net, top net) from the bottom. Returns the
-    top."""
+    on its side. columns: side -> (side length, bottom net, top net) from the bottom. mirrored:
+    both columns hold the same sizes, placed at the same heights. Returns the top."""
+    def clear(side, a, b):
+        # pins of the same net keep clear too, or their trunk vias would overlap
+        return all(pin[1] != side or pin[3] > b + 0.5 or pin[4] < a - 0.5 for pin in router.pins)
+
+    def place(level_y, items):
+        """The first height from level_y, and a tab offset, that clear every side's pins."""
+        size = max(item[1][0] for item in items)
+        for _ in range(MIM_TRIES):
+            tabs = [0.25 * step for step in range(int((size - 2.1) / 0.25) + 1)]
+            free = [tab for tab in tabs
+                    if all(clear(side, level_y - 0.2 + tab, level_y + 2.3 + tab) for side, _ in items)]
+            if free and all(clear(side, level_y + mim_side + 1.6, level_y + mim_side + 4.0)
+                            for side, (mim_side, _, _) in items):
+                return level_y, free[0]
+            level_y += 0.25
+        raise ValueError(f"no room for the MIMs {items}")
+
+    def draw(side, level_y, tab, item):
+        mim_side, bottom, top = item
+        # outer edges aligned, so that every tab and riser lies outside the rows below
+        outer = inner_x + max(size for size, _, _ in columns[side])
+        x = -outer if side == "L" else outer - mim_side
+        return mim(d, router, x, level_y, mim_side, bottom, top, side, tab=tab) + 3.0
+
+    if mirrored:
+        if [size for size, _, _ in columns["L"]] != [size for size, _, _ in columns["R"]]:
+            raise ValueError("mirrored MIM columns need the same sizes on both sides")
+        for left, right in zip(columns["L"], columns["R"]):
+            y, tab = place(y, [("L", left), ("R", right)])
+            y = max(draw("L", y, tab, left), draw("R", y, tab, right))
+        return y
     tops = []
     for side, stack in columns.items():
         column_y = y
-        for mim_side, bottom, top in stack:
-            # outer edges aligned, so that every tab and riser lies outside the rows below
-            outer = inner_x + max(size for size, _, _ in stack)
-            x = -outer if side == "L" else outer - mim_side
-            # pins of the same net keep clear too, or their trunk vias would overlap
-            def clear(a, b):
-                return all(pin[1] != side or pin[3] > b + 0.5 or pin[4] < a - 0.5 for pin in router.pins)
-
-            for _ in range(MIM_TRIES):
-                tabs = [0.25 * step for step in range(int((mim_side - 2.1) / 0.25) + 1)]
-                free = [tab for tab in tabs if clear(column_y - 0.2 + tab, column_y + 2.3 + tab)]
-                if free and clear(column_y + mim_side + 1.6, column_y + mim_side + 4.0):
-                    break
-                column_y += 0.25
-            else:
-                raise ValueError(f"no room for the {top} MIM on side {side}")
-            column_y = mim(d, router, x, column_y, mim_side, bottom, top, side, tab=free[0]) + 3.0
+        for item in stack:
+            column_y, tab = place(column_y, [(side, item)])
+            column_y = draw(side, column_y, tab, item)
         tops.append(column_y)
     return max(tops)
 
@@ -758,12 +777,14 @@ def mim_columns(d, router, y, columns, inner_x):
 TAIL_MIMS = {
     "L": [(CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"),
           (CPBIAS_SIDE, "vdd", "pbias"), (CDRAIN_SIDE, "vbn", "en_b")],
-    "R": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CGATE_SIDE, "vcb_bias", "en_d")],
+    "R": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CGATE_SIDE, "vcb_bias", "en_d"),
+          (CON_SIDE, "vss", "on1"), (CBIAS_SIDE, "vss", "bias2")],
 }
-# the bit drivers' hold MIMs beside the pairs and C1
+# The bit drivers' hold MIMs beside the pairs and C1, mirrored in size and height, so that the
+# pairs' nets meet the same VSS plates on both sides.
 DRIVER_MIMS = {
-    "L": [(CON_SIDE, "vss", "on0"), (CON_SIDE, "vss", "on1"), (CBIAS_SIDE, "vss", "bias0")],
-    "R": [(CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias1"), (CBIAS_SIDE, "vss", "bias2")],
+    "L": [(CON_SIDE, "vss", "on0"), (CBIAS_SIDE, "vss", "bias0")],
+    "R": [(CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias1")],
 }
 
 
@@ -810,7 +831,7 @@ def group_half_span(rows):
 
 
 def draw_drivers(d, router, y):
-    """Bit drivers; their hold MIMs sit beside the bank. Returns the top."""
+    """Bit drivers; their hold MIMs sit beside the pairs. Returns the top."""
     bits = range(3)
     exits = {"vss": "LR", "vdd": "R", "vlo": "R", "vmid": "L"}
     exits.update({f"b{bit}": "L" for bit in bits})
@@ -839,12 +860,12 @@ def draw_drivers(d, router, y):
 
 def draw_core(d, router, y):
     """The pairs with the whole tank above them. From the deep n-well up: C1 with the VGX gate
-    resistors, Cc with the fixed MIM between them, the varactor couplers, the varactors on either
+    resistors, Cc, the varactor couplers with the fixed MIM between them, the varactors on either
     side of the axis with their strap, then the bank. OUTP and OUTN run on met5 buses over the MIMs'
     inner edges, in resistor segments between the taps. Returns the TAIL spans of the M1/M2 rows
     and the bus segments."""
     dnw_top, pair_spans = draw_pairs(d, router, y)
-    driver_mims_top = mim_columns(d, router, y, DRIVER_MIMS, DRIVER_MIM_X)
+    driver_mims_top = mim_columns(d, router, y, DRIVER_MIMS, DRIVER_MIM_X, mirrored=True)
     sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
     out = {-1: "outp", 1: "outn"}
     taps = {-1: [], 1: []}
@@ -1016,11 +1037,14 @@ def draw_varactors(d, router, y, couplers):
             segments.append((name, "met4", snap(STRAP_W), snap(x2 - x1)))
     d.strap_segments = segments
 
-    # VMID for the bit drivers, from the left trunk to the strap's middle above the VTUNE strap
-    feed_x = -(VAR_GAP + 2 * group_half_span(varactor_rows("gvp")) + 3.6 + 4.0)
-    d.via("met2", "met4", feed_x, feed_y, feed_x + 1.0, feed_y + STRAP_W)
-    router.pin("vmid", "L", feed_x, feed_y, feed_y + STRAP_W)
-    d.box("met4", feed_x, feed_y, STRAP_TAP / 2, feed_y + STRAP_W)
+    # VMID for the bit drivers, from the trunks to the strap's middle above the VTUNE strap; fed from
+    # both sides, so that the buses above meet it alike
+    feed_x = VAR_GAP + 2 * group_half_span(varactor_rows("gvp")) + 3.6 + 4.0
+    for sign, side in ((-1, "L"), (1, "R")):
+        x1, x2 = side_box(sign, feed_x - 1.0, feed_x)
+        d.via("met2", "met4", x1, feed_y, x2, feed_y + STRAP_W)
+        router.pin("vmid", side, sign * feed_x, feed_y, feed_y + STRAP_W)
+    d.box("met4", -feed_x, feed_y, feed_x, feed_y + STRAP_W)
     d.box("met4", -STRAP_TAP / 2, mid_y, STRAP_TAP / 2, feed_y + STRAP_W)
     return max(top, feed_y + STRAP_W)
 

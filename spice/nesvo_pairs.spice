@@ -2,8 +2,9 @@
 
 .subckt nesvo_pairs outp outn sp sn xp xn vg vgx pw tail vdd vss
 
-* tank wiring, met5 bus segments from the coupler taps down to the M3/M4 drains, as drawn
-* (outp and outn here are the varactor couplers' taps)
+* tank wiring, the met5 bus from the couplers' taps down to the M3/M4 drains
+* Segments as drawn between taps (outp and outn here are the couplers' taps). The bus is 26 um
+* wide so that the coil port to the farthest drain stays near 0.13 Ohm at tt.
 rp_cc outp outp_cc sky130_fd_pr__res_generic_m5 w=26 l=40.6
 rp_c1 outp_cc outp_c1 sky130_fd_pr__res_generic_m5 w=26 l=33.97
 rp_m3 outp_c1 outp_m3 sky130_fd_pr__res_generic_m5 w=26 l=23.27

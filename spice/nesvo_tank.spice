@@ -2,7 +2,9 @@
 
 .subckt nesvo_tank outp outn outp_cv outn_cv vtune b2 b1 b0 vmid vlo vdd vss
 
-* tank wiring, met5 bus segments from the coil ports to the coupler taps and up the bank, as drawn
+* tank wiring, the met5 bus from the coil ports to the couplers' taps and up the bank
+* Segments as drawn between taps. The ports sit just above the couplers, where the bank and the
+* rest of the tank carry about the same capacitance.
 rp_cv outp outp_cv sky130_fd_pr__res_generic_m5 w=26 l=21.4
 rp_u0 outp outp_u0 sky130_fd_pr__res_generic_m5 w=26 l=56.74
 rp_u1 outp_u0 outp_u1 sky130_fd_pr__res_generic_m5 w=26 l=7.05
@@ -20,7 +22,7 @@ rn_u4 outn_u3 outn_u4 sky130_fd_pr__res_generic_m5 w=26 l=7.05
 rn_u5 outn_u4 outn_u5 sky130_fd_pr__res_generic_m5 w=26 l=7.05
 rn_u6 outn_u5 outn_u6 sky130_fd_pr__res_generic_m5 w=26 l=7.05
 
-* varactor strap across the axis, met4 from the ports in its middle to each array, as drawn
+* varactor strap, met4 across the axis from the ports in its middle to each array, as drawn
 rvtune_p vtune vtune_p sky130_fd_pr__res_generic_m4 w=2 l=4.3
 rvtune_n vtune vtune_n sky130_fd_pr__res_generic_m4 w=2 l=4.3
 rvmid_p vmid vmid_p sky130_fd_pr__res_generic_m4 w=2 l=1.5

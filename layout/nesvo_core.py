@@ -1067,7 +1067,7 @@ def main():
         for name, layer, width, length in segments:
             print(f"{name}: {layer} w={width:g} l={length:g}")
         for net, (area, perimeter) in d.wells.items():
-            print(f"{net} p-well: area {area:.1f} um2, perimeter {perimeter:.1f} um")
+            print(f"{net.upper()} p-well: area {area:.1f} um2, perimeter {perimeter:.1f} um")
         # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
         edge = max(-bbox.left, bbox.right)

@@ -16,7 +16,7 @@ import nesvo_measure as nm  # noqa: E402
 RUNS = [(band, tuning) for band in (0, 7) for tuning in ("0.3", "1.2")]
 GROUPS = {"ports": lambda node: not node.startswith("xdut.xcore."),
           "pairs": lambda node: node.startswith("xdut.xcore.xpairs_"),
-          "tail": lambda node: node.startswith("xdut.xcore.xtail_"),
+          "tail": lambda node: node.startswith(("xdut.xcore.xtail_", "xdut.xcore.tail_")),
           "tank": lambda node: node.startswith("xdut.xcore.xtank_") and "_xu" not in node,
           "bank": lambda node: node.startswith("xdut.xcore.xtank_xu")}
 
@@ -32,7 +32,9 @@ def core_nodes():
     devices = nm.mos_terminals(cells, "nesvo_core", f"xdut.{name}", ports)
     devices = {device: tuple(nm.flat_node(node, f"xdut.{name}") for node in terminals)
                for device, terminals in devices.items()}
-    return devices, sorted({node for terminals in devices.values() for node in terminals} - {"0"})
+    # the ports file also carries the coil ports, which the post script reads for the oscillation
+    nodes = {node for terminals in devices.values() for node in terminals} | {"xdut.outp", "xdut.outn"}
+    return devices, sorted(nodes - {"0"})
 
 
 def write_runs(folder, peak_node=None, peak=0.0, leave_out=None):
@@ -43,6 +45,9 @@ def write_runs(folder, peak_node=None, peak=0.0, leave_out=None):
     waves = {node: np.full(t.size, 0.9) for node in nodes}
     waves["xdut.outp"] = 1.5 + swing
     waves["xdut.outn"] = 1.5 - swing
+    # the M3/M4 drains sit at the far ends of the tank buses
+    waves["xdut.xcore.xpairs_outp_m3"] = waves["xdut.outp"]
+    waves["xdut.xcore.xpairs_outn_m3"] = waves["xdut.outn"]
     if peak_node:
         waves[peak_node] = 0.9 + (peak - 0.9) * np.clip(np.sin(2 * np.pi * 0.5e9 * t), 0, None)
     for band, tuning in RUNS:

@@ -796,3 +796,63 @@ well_current read 7.273 uA, while the running VBS (0.3132 to 0.315 V) stayed ins
 rows. With the follower's gate on ref (`follower_gate_on_ref`), PW rose by 0.424 V at ss_cold
 and body_bias_max read 0.5583 V. Both are `bias` bench runs on a patched copy of the final
 design.
+
+## RF floor plan
+
+The core is redrawn so that the wiring that carries tank current is short, wide and simulated.
+From the bottom up it holds the bit drivers and the tail rows, with the tail's hold MIMs stacked
+over them, then the pairs in their deep n-well with the drivers' hold MIMs beside them, then the
+tank: C1, Cc, the varactor couplers with the fixed MIM between them, the two varactor arrays on
+either side of the axis, and the seven bank units. OUTP and OUTN run on 26 um met5 buses over
+the inner edges of every tank MIM, tapped through via4 at each MIM's middle, and every piece of
+bus between two taps lies under the met5 resistor marker (72/13). Magic extracts each piece as a
+`sky130_fd_pr__res_generic_m5`, and the schematic carries the same segments with their drawn
+w and l (`rp_*`, `rn_*` in `spice/nesvo_pairs.spice` and `spice/nesvo_tank.spice`). The coil
+ports (the OUTP and OUTN labels, on met5) sit just above the couplers, where the bank above and
+the rest of the tank below carry about the same capacitance. The varactor arrays' VTUNE and VMID
+leave on the axis side to met3 collectors and meet across the axis on two short met4 straps,
+each drawn as two met4 resistors (71/13) from a port label in its middle. TAIL runs from the
+cascode rows, now at the top of the tail, up the axis to both M1/M2 rows as one met4 resistor.
+`make layout` prints every segment's w and l and the two p-wells, and `make extract` prints the
+resistances below from the extraction.
+
+| figure (tt, 27 C, `scripts/wiring_resistance.py` on `make extract` of the committed layout) | Ohm |
+|---|---|
+| OUTP or OUTN coil port to the farthest tank device (the M3/M4 drains) | 0.126 |
+| coil port to the farthest bank unit | 0.105 |
+| across the VTUNE strap, array to array | 0.198 |
+| across the VMID strap, array to array | 0.069 |
+| TAIL, mirror to the M1/M2 rows | 0.188 |
+
+The script takes 0.0275 Ohm/sq for met5 and 0.046 Ohm/sq for met4. For comparison, the coil's
+own series resistance is about 2.4 Ohm at 27 C. A segment costs what the coil costs, ohm for
+ohm, weighted by the square of the share of tank capacitance behind it. The first segments from
+the port carry the most (port to couplers 0.023 Ohm with about half the tank behind it, port to
+the first bank unit 0.060 Ohm with about a third in the lowest band), and the drain end of the
+bus carries little. Weighted this way the buses come to roughly 0.015 Ohm a side, under 1% of
+the coil. The met2 tracks inside the varactor rows and the 2 um met3 collectors are not marked,
+so the extraction still hides about 0.3 Ohm in the varactor path. TAIL carries only the
+common-mode current, and M1 and M2 share every TAIL track inside their rows.
+
+| drawn p-well (`make layout`) | area (um2) | perimeter (um) |
+|---|---|---|
+| TAIL (M1/M2) | 993.8 | 127.6 |
+| PW (M3/M4) | 549.9 | 94.7 |
+
+**The gate fingers are contacted at both ends.** M1/M2 have 10 um fingers and M3/M4 12.5 um, so
+each two-finger unit now has a second poly bar under its diffusion, tied to the top bar by a
+met1 riser in the gap beside the unit (the outer gap on each half, so the rows stay mirrored).
+An estimate from the drawn poly (48.2 Ohm/sq, 145 Ohm a poly contact, one contact a bar, tt)
+gives:
+
+| pair | fingers | gate resistance, one end | both ends | gate capacitance (estimate) | gate pole, both ends |
+|---|---|---|---|---|---|
+| M1, M2 | 20 of 10/0.15 | 68 Ohm | 21 Ohm | 0.3 pF | 26 GHz |
+| M3, M4 | 8 of 12.5/0.15 | 204 Ohm | 60 Ohm | 0.13 pF | 20 GHz |
+
+The capacitance is Cox·W·L from the model's toxe plus the overlap, with the drain's swing
+counted once. The gate resistance of M1 and M2 loads the tank through Cc as ω²C²R: at 2.5 GHz
+that is about 11% of the tank's loss with one contact and about 3% with two. M3 and M4 have
+their gates at VG, so only the source swing drives their gate current, and the cost is a few
+tenths of a percent. Note that the capacitance-only extraction does not see the gate
+resistance at all, only the bottom bars' capacitance.

@@ -31,10 +31,10 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 4.2
+CFIX_SIDE = 3.0
 # OUTP plates beside the fixed MIM. Re-size them from the extraction whenever CFIX_SIDE changes,
 # because they stand in for the MIM's bottom-plate capacitance to VSS.
-FIX_BALANCE, BALANCE_HALF_W = 0.4, 1.25
+FIX_BALANCE, BALANCE_HALF_W = 0.4, 0.55
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
@@ -989,7 +989,7 @@ def draw_fixed(d, fix_y):
     reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
     for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
         d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
-        d.cuts("via3", -1.25, y1, 1.25, y2)
+        d.cuts("via3", -min(BALANCE_HALF_W, 1.25), y1, min(BALANCE_HALF_W, 1.25), y2)
     d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
 
 

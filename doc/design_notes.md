@@ -856,3 +856,27 @@ that is about 11% of the tank's loss with one contact and about 3% with two. M3 
 their gates at VG, so only the source swing drives their gate current, and the cost is a few
 tenths of a percent. Note that the capacitance-only extraction does not see the gate
 resistance at all, only the bottom bars' capacitance.
+
+The core is now 208.9 um by 575.5 um (120,225 um2, `signoff run signoff/nesvo_core.toml --only
+drc,lvs` on e75e082, DRC and LVS clean), half of the 241,736 um2 of the stacked floor plan. The
+tail's hold MIMs sit over the driver and tail rows, which use no metal above met2, and the
+drivers' hold MIMs sit beside the pairs. The rows below and the MIMs above do not meet except
+through their pins, which the placement keeps at their own heights.
+
+Figures from `signoff sim ... -j 2` on the merged extraction of e75e082 (`make extract`), with
+the bias, buffer, inductors and divider on their schematics. "Before" is the CI run of 0b2cf2d,
+which had no wiring resistance at all.
+
+| bench, corner | figure | before | RF floor plan |
+|---|---|---|---|
+| gm, ss_hot | ratio, lowest band, no mismatch (worse end, 1.2 V) | 1.808 | 1.739 |
+| gm, ss_hot | startup_margin, mean less 3 sigma of 30 samples | 1.736 | 1.682 |
+| gm, ff_hot_lv_high (crossings) | ratio, lowest band, no mismatch | 1.672 | 1.609 |
+| tune, tt | f_min, f_max (GHz) | 2.789, 3.674 | 2.778, 3.662 |
+| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | 2.610, 3.541 |
+| tune, ff_hot | f_min, f_max (GHz) | 2.882, 3.685 | 2.867, 3.667 |
+| tune, fs_hot_lv_high (crossings) | f_max (GHz) | 3.491 | 3.480 |
+
+With the drawn wiring of the stacked floor plan as metal resistors the ss_hot ratio would have
+been 1.25 (design review D1 and D2). The RF floor plan costs 4% of it instead, and part of that
+is capacitance: the lowest band at 1.2 V runs at 2.490 GHz against 2.504 GHz.

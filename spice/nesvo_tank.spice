@@ -41,7 +41,7 @@ xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0 $ 0.04 pF, centres the extracted range (tune on e75e082): top 3.480 GHz at fs_hot_lv_high, bottom 2.867 GHz at ff_hot
+xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 0.02 pF, centres the extracted range (tune on b1d5c71): top 3.486 GHz at fs_hot_lv_high with the bus bodies folded in, bottom 2.886 GHz at ff_hot without
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver

@@ -863,20 +863,64 @@ tail's hold MIMs sit over the driver and tail rows, which use no metal above met
 drivers' hold MIMs sit beside the pairs. The rows below and the MIMs above do not meet except
 through their pins, which the placement keeps at their own heights.
 
-Figures from `signoff sim ... -j 2` on the merged extraction of e75e082 (`make extract`), with
-the bias, buffer, inductors and divider on their schematics. "Before" is the CI run of 0b2cf2d,
-which had no wiring resistance at all.
+Figures from `signoff sim ... -j 2` on the merged extraction of b1d5c71 (`make extract`), with
+the bias, buffer, inductors and divider on their schematics. "Before" is the stacked floor plan
+with no wiring resistance ("Range recentring" above and the design review's D3).
 
 | bench, corner | figure | before | RF floor plan |
 |---|---|---|---|
-| gm, ss_hot | ratio, lowest band, no mismatch (worse end, 1.2 V) | 1.808 | 1.739 |
-| gm, ss_hot | startup_margin, mean less 3 sigma of 30 samples | 1.736 | 1.682 |
-| gm, ff_hot_lv_high (crossings) | ratio, lowest band, no mismatch | 1.672 | 1.609 |
-| tune, tt | f_min, f_max (GHz) | 2.789, 3.674 | 2.778, 3.662 |
-| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | 2.610, 3.541 |
-| tune, ff_hot | f_min, f_max (GHz) | 2.882, 3.685 | 2.867, 3.667 |
-| tune, fs_hot_lv_high (crossings) | f_max (GHz) | 3.491 | 3.480 |
+| gm, ss_hot | ratio, lowest band, no mismatch (worse end, 1.2 V) | 1.808 | 1.757 |
+| gm, ss_hot | startup_margin, mean less 3 sigma of 30 samples | 1.736 | 1.699 |
+| gm, ff_hot_lv_high (crossings) | ratio, lowest band, no mismatch | 1.672 | 1.626 |
+| tune, tt | f_min, f_max (GHz) | 2.789, 3.674 | 2.797, 3.705 |
+| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | SS_HOT |
+| tune, ff_hot | f_min, f_max (GHz) | 2.882, 3.685 | 2.886, 3.705 |
+| tune, fs_hot_lv_high (crossings) | f_max (GHz) | 3.491 | 3.524 |
 
 With the drawn wiring of the stacked floor plan as metal resistors the ss_hot ratio would have
-been 1.25 (design review D1 and D2). The RF floor plan costs 4% of it instead, and part of that
-is capacitance: the lowest band at 1.2 V runs at 2.490 GHz against 2.504 GHz.
+been 1.25 (design review D1 and D2). The RF floor plan costs about 3% of it instead, some of
+which is the capacitance of the bottom gate bars below.
+
+**Magic leaves each resistor body's capacitance on a floating node.** The extraction carries 27
+metal resistors, and each body's wire capacitance sits on a node of its own (`net_X_Y_m5` or
+`_m4`, named after the body's lower left corner) that signoff ties to ground through 1e15 Ohm
+(`Rfloat`). ngspice accepts this and every bench runs, but the bodies hold 276 fF in all, about
+135 fF on each bus, so the merged netlist leaves that capacitance out of the tank. The largest
+parts couple the bus to the varactor and gate nets under it (6 to 8 fF each to VMID, VTUNE,
+GVP/GVN and GP/GN per body) and to VSS (about 28 fF a side). We checked the effect with a scratch
+copy of the merged netlist that puts half of each body's capacitance on each end of its resistor
+(trial runs on e75e082): the top of the range at fs_hot_lv_high fell from 3.480 to 3.443 GHz,
+under the 3.468 GHz that keeps 2%, tt fell from 3.662 to 3.620 GHz, and startup_margin at ss_hot
+from 1.682 to 1.666. The fixed MIM therefore went from 4.2 to 3.0 um, sized for the tank with
+the bodies in, and its balance plates shrank to 0.4 by 1.1 um (their via3 now fits inside
+them). With it the same scratch check gives 3.486 GHz at the top at fs_hot_lv_high and 1.683
+for startup_margin at ss_hot (trial runs on b1d5c71), so the figures of the table above will
+fall by about that much once the finger merge spreads the bodies.
+
+**A one-sided VMID feed broke the mirror.** The first strap took VMID from the left trunk only,
+on a met4 line under the left bus, and the folded bodies then gave OUTP 6.2 fF to VMID that OUTN
+did not have, a hundred times the differences that seed the tank at EN. VMID now comes in from
+both trunks. In the same check, TAIL on the axis covered the first M1/M2 row's gate crossover
+but not the second's, and GP and GN differed by 0.26 fF against TAIL and 0.24 fF against VSS
+(the hold MIMs beside the pairs differed in size between the sides). TAIL now covers both rows'
+crossovers and the hold MIMs beside the pairs come in mirrored pairs of one size at one height.
+What remains is 0.07 fF between the bank nodes and VSS, as before, and XP against on0 (1.44 fF)
+where XN meets on2, which are both held static by their MIMs.
+
+**Small MIMs over the rows shorted the bias nets.** Stacked over the tail rows with their inner
+edges aligned, the 7, 11 and 18 um MIMs put their met4 risers and the via stacks of their pins
+over the rows' met2 tracks, which shorted VBN to VCB and VDD (LVS). The MIMs of a column now
+share their outer edge, where every tab and riser lies outside the rows. Each MIM also moves up,
+and its bottom plate's tab along its side, until its pins clear every pin on that side, same
+net included, because two overlapping trunk vias broke via2.1a in KLayout's deck.
+
+**The bottom gate bars cost 40 MHz.** Contacting M1 to M4 at both ends took the top of the range
+at tt from 3.660 to 3.633 GHz while the fixed MIM shrank from 5.25 to 4.9 um, which alone is
+worth about 13 MHz (tune bench, trial runs on b812933 and bd834ec). The risers run beside the
+drain strips and the bars add poly and li next to the diffusion. The fixed MIM took it back.
+
+**signoff compares metal resistors within 1%.** The kit's netgen setup lets res_generic_m4/m5
+differ by a factor of 10, but signoff's LVS and its check that a netlist is an extraction of the
+cell hold w and l to 1%. A schematic one segment ahead of the extraction made every later
+`signoff sim` give no value. The layout script prints every segment's w and l, and the
+schematic must carry them exactly.

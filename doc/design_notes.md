@@ -873,7 +873,7 @@ with no wiring resistance ("Range recentring" above and the design review's D3).
 | gm, ss_hot | startup_margin, mean less 3 sigma of 30 samples | 1.736 | 1.699 |
 | gm, ff_hot_lv_high (crossings) | ratio, lowest band, no mismatch | 1.672 | 1.626 |
 | tune, tt | f_min, f_max (GHz) | 2.789, 3.674 | 2.797, 3.705 |
-| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | SS_HOT |
+| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | 2.629, 3.587 |
 | tune, ff_hot | f_min, f_max (GHz) | 2.882, 3.685 | 2.886, 3.705 |
 | tune, fs_hot_lv_high (crossings) | f_max (GHz) | 3.491 | 3.524 |
 

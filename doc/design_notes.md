@@ -816,7 +816,7 @@ cascode rows, now at the top of the tail, up the axis to both M1/M2 rows as one 
 `make layout` prints every segment's w and l and the two p-wells, and `make extract` prints the
 resistances below from the extraction.
 
-| figure (tt, 27 C, `scripts/wiring_resistance.py` on `make extract` of the committed layout) | Ohm |
+| figure (tt, 27 C, `scripts/wiring_resistance.py` on `make extract` of b1d5c71) | Ohm |
 |---|---|
 | OUTP or OUTN coil port to the farthest tank device (the M3/M4 drains) | 0.126 |
 | coil port to the farthest bank unit | 0.105 |
@@ -845,10 +845,10 @@ met1 riser in the gap beside the unit (the outer gap on each half, so the rows s
 An estimate from the drawn poly (48.2 Ohm/sq, 145 Ohm a poly contact, one contact a bar, tt)
 gives:
 
-| pair | fingers | gate resistance, one end | both ends | gate capacitance (estimate) | gate pole, both ends |
+| pair | fingers | gate resistance, one end | both ends | gate capacitance (estimate) | gate pole, one end and both ends |
 |---|---|---|---|---|---|
-| M1, M2 | 20 of 10/0.15 | 68 Ohm | 21 Ohm | 0.3 pF | 26 GHz |
-| M3, M4 | 8 of 12.5/0.15 | 204 Ohm | 60 Ohm | 0.13 pF | 20 GHz |
+| M1, M2 | 20 of 10/0.15 | 68 Ohm | 21 Ohm | 0.3 pF | 7.8 GHz, 26 GHz |
+| M3, M4 | 8 of 12.5/0.15 | 204 Ohm | 60 Ohm | 0.13 pF | 6.0 GHz, 20 GHz |
 
 The capacitance is Cox·W·L from the model's toxe plus the overlap, with the drain's swing
 counted once. The gate resistance of M1 and M2 loads the tank through Cc as ω²C²R: at 2.5 GHz

@@ -68,6 +68,7 @@ extract: layout
 	signoff extract layout/nesvo_core_extract.toml nesvo_core
 	$(PYTHON) scripts/resistor_bodies.py build/extracted/nesvo_core.spice $(MAGIC_RUN) build/extracted/nesvo_core_raw.spice
 	$(PYTHON) scripts/merge_fingers.py build/extracted/nesvo_core_raw.spice build/extracted/nesvo_core_merged.spice
+	$(PYTHON) scripts/wiring_resistance.py build/extracted/nesvo_core_raw.spice
 
 # the merged extraction against Magic's own fingers at a slow and a fast corner, outside CI;
 # every run is tried, and a failed run or a figure outside its bound fails the target at the end

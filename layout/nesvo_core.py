@@ -1,4 +1,4 @@
-"""NESVO core layout: the tail mirror, the bit drivers, and the pairs in deep n-well with the tank around them, drawn from shapes."""
+"""NESVO core layout: bit drivers, tail mirror and their MIMs, then the pairs in deep n-well under the tank, drawn from shapes."""
 import argparse
 from contextlib import contextmanager
 from pathlib import Path
@@ -22,6 +22,8 @@ CAS_W = 4.0                            # xmbias_c and xmpull, one row
 RBIAS_W, RBIAS_L = 0.35, 9.0
 CVCB_SIDE, CPBIAS_SIDE, CVBN_SIDE = 60.0, 11.0, 60.0
 CGATE_SIDE, CDRAIN_SIDE = 18.0, 7.0
+MIM_COLUMN_X, MIM_TRIES = 4.5, 400     # capm's inner edge, clear of the TAIL line on the axis
+DRIVER_MIM_X = 30.0                     # beside the pairs and C1, outside the met5 buses
 EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 2, 1, 2, 1
 SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 
@@ -29,10 +31,10 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 5.25
+CFIX_SIDE = 3.0
 # OUTP plates beside the fixed MIM. Re-size them from the extraction whenever CFIX_SIDE changes,
 # because they stand in for the MIM's bottom-plate capacitance to VSS.
-FIX_BALANCE, BALANCE_HALF_W = 0.5, 2.0
+FIX_BALANCE, BALANCE_HALF_W = 0.4, 0.55
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
@@ -40,28 +42,41 @@ SW_W, SW_NF = 5.0, 12
 INVN_W, INVP_W, INV2N_W, INV2P_W, BIASN_W, BIASP_W = 0.5, 1.0, 2.0, 4.0, 1.0, 1.0
 CON_SIDE, CBIAS_SIDE = 20.0, 10.0
 RBANK_W, RBANK_L = 0.35, 20.0
+RBANK_X, RBANK_Y = 25.0, 3.6            # node resistors' inner end and height in the unit
+BANK_SPACE = 0.8
 
-# OUTP and OUTN run on met4 buses at -BUS_X and +BUS_X, over the inner edge of every tank MIM
+# TAIL from the mirror to the pairs, a met4 resistor on the axis
+TAIL_W = 6.0
+
+# Each tank MIM's top plate meets a met4 column at -BUS_X or +BUS_X, over its inner edge, and OUTP
+# and OUTN run on met5 buses from BUS5_IN to BUS5_OUT over those columns, tapped through via4.
 BUS_X, BUS_W = 15.5, 2.0
-MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the bus's via3 sit inside the capm
-DRIVER_MIM_X = 27.0
+BUS5_IN, BUS5_OUT = 2.0, 28.0
+TAP_H = 3.6
+
+# varactor arrays from VAR_GAP out on each side; their VTUNE and VMID collectors and the strap
+VAR_GAP = 8.0
+TUNE_COLLECTOR, MID_COLLECTOR = (5.3, 7.3), (2.5, 4.5)
+STRAP_W, STRAP_TAP = 2.0, 1.0
+MIM_INNER = BUS_X - BUS_W / 2 - 0.25   # capm edge nearest the axis, so the via3 column sits inside the capm
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "rpm": (86, 20),
+    "rpm": (86, 20), "via4": (71, 44), "met5": (72, 20), "rm4": (71, 13), "rm5": (72, 13),
 }
-LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 # cut size, spacing and the enclosure that we keep on every side, by cut layer
 CUTS = {
     "licon": (0.17, 0.19, 0.08), "mcon": (0.17, 0.19, 0.06), "via1": (0.15, 0.17, 0.085),
-    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09),
+    "via2": (0.20, 0.20, 0.085), "via3": (0.20, 0.20, 0.09), "via4": (0.80, 0.80, 0.31),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
-VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
+VIA_OF = {("li", "met1"): "mcon", ("met1", "met2"): "via1", ("met2", "met3"): "via2", ("met3", "met4"): "via3",
+          ("met4", "met5"): "via4"}
 
 GRID = 0.005
 
@@ -73,7 +88,8 @@ PORTS = {block: set(names.split()) for block, names in PORTS.items()}
 # trunk order outwards from the blocks; the tank nets stay local and get no trunk
 ORDER = ["xp", "xn", "tail", "vg", "vgx", "pw", "vdd", "vss", "vtune", "vmid", "vlo"]
 WIDTHS = {"vdd": 3.0, "vss": 3.0, "tail": 3.0, "xp": 2.0, "xn": 2.0}
-LOCAL = {"outp", "outn", "sp", "sn"}
+LOCAL = {"outp", "outn", "sp", "sn", "vtune", "vmid"}
+TRUNK_SPACE, STRAP, STRAP_SPACE = 0.5, 1.2, 0.6
 
 
 def snap(value):
@@ -139,13 +155,15 @@ SPLIT_GAP = 2.5               # half the opening of a split track
 AXIS_GAP = 2.0                # between the halves of a mirrored row, room for the track crossovers
 
 
-def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror=None):
+def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror=None, both_ends=False):
     """Islands of fingers side by side from x0, diffusion from y0 to y0 + w, gates contacted above.
 
     islands: (strips, gates) per island, nets of the nf + 1 source/drain strips and of the nf gates.
     tracks and gate_tracks: net -> (y1, y2) of the met2 tracks across the row and above it.
     mirror: pairs of nets whose tracks trade heights right of the axis, so that the row's right
     half is the mirror image of its left half.
+    both_ends: a second contact bar under the diffusion, joined to the top bar by a met1 riser in the
+    gap beside the island (the outer gap on each half), for islands whose gates share one net.
     Returns the x extent of the diffusion and the top of the gate contacts.
     """
     right_tracks = {net: tracks[(mirror or {}).get(net, net)] for net in tracks}
@@ -190,6 +208,20 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror
             right_gate = x + STRIP_EDGE + 0.165 + end * pitch + l
             gate_contact(d, left, right_gate, bar_bottom, (right_gates if left > 0 else gate_tracks)[gates[index]])
             index = end + 1
+        if both_ends:
+            if len(set(gates)) != 1:
+                raise ValueError("gates contacted at both ends need one gate net to an island")
+            low_bar = y0 - 0.28 - BAR
+            first_gate = x + STRIP_EDGE + 0.165
+            last_gate = first_gate + (nf - 1) * pitch + l
+            for index in range(nf):
+                left = first_gate + index * pitch
+                d.box("poly", left, low_bar + BAR - 0.01, left + l, y0)
+            bar_x1, bar_x2 = gate_bar(d, first_gate, last_gate, low_bar)
+            riser = x - gap / 2 if (x + right) / 2 < 0 else right + gap / 2
+            d.box("met1", riser - 0.13, low_bar, riser + 0.13, bar_bottom + BAR)
+            for level in (low_bar, bar_bottom):
+                d.box("met1", min(riser - 0.13, bar_x1), level, max(riser + 0.13, bar_x2), level + BAR)
         x = right + (AXIS_GAP if mirror and island == len(islands) // 2 - 1 else gap)
     d.box(implant, x0 - 0.125, y0 - 0.125, x - gap + 0.125, y0 + w + 0.125)
     return x0, x - gap, bar_bottom + BAR
@@ -197,6 +229,18 @@ def mos_row(d, x0, y0, w, l, kind, islands, tracks, gate_tracks, gap=0.6, mirror
 
 def gate_contact(d, x1, x2, y, track):
     """Poly bar from x1 to x2 at y with its contacts, and a met1 riser to the gate track."""
+    x1, x2 = gate_bar(d, x1, x2, y)
+    y1, y2 = track
+    d.box("met1", x1, y, x2, max(y + BAR, y2))
+    vias = max(1, int((x2 - x1 - 0.17 - 0.15) / 0.32) + 1)
+    left = (x1 + x2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
+    for column in range(vias):
+        vx = left + column * 0.32
+        d.cuts("via1", vx - 0.1, y1, vx + 0.25, y2)
+
+
+def gate_bar(d, x1, x2, y):
+    """Poly bar from x1 to x2 at y, contacted up to met1 along its length. Returns its x extent."""
     if x2 - x1 < 0.33:
         middle = (x1 + x2) / 2
         x1, x2 = middle - 0.165, middle + 0.165
@@ -213,13 +257,8 @@ def gate_contact(d, x1, x2, y, track):
     for column in range(count):
         cx = first + column * 0.36
         d.box("mcon", cx, y + 0.14, cx + 0.17, y + 0.31)
-    y1, y2 = track
-    d.box("met1", x1, y, x2, max(y + BAR, y2))
-    vias = max(1, int((x2 - x1 - 0.17 - 0.15) / 0.32) + 1)
-    left = (x1 + x2) / 2 - ((vias - 1) * 0.32 + 0.15) / 2
-    for column in range(vias):
-        vx = left + column * 0.32
-        d.cuts("via1", vx - 0.1, y1, vx + 0.25, y2)
+    d.box("met1", x1, y, x2, y + BAR)
+    return x1, x2
 
 
 def tap_ring(d, x1, y1, x2, y2, kind, width=0.41):
@@ -239,17 +278,19 @@ def tap_ring(d, x1, y1, x2, y2, kind, width=0.41):
             d.cuts("mcon", a + 0.5, b, c - 0.5, e)
 
 
-def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
-    """cap_mim_m3_1 with its capm at (x, y); the plates leave as met2 pins on the exit side."""
+def mim(d, router, x, y, side, bottom, top, exit, top_exit=None, tab=0.0):
+    """cap_mim_m3_1 with its capm at (x, y); the plates leave as met2 pins on the exit side, the
+    bottom plate from a tab tab um up its side."""
     top_exit = top_exit or exit
     d.box("capm", x, y, x + side, y + side)
     d.box("met3", x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
 
     # bottom plate tab beside the plate, top plate strap up one edge and out above it
+    tab_y = tab
     tab = (x - 2.7, x - 0.2) if exit == "L" else (x + side + 0.2, x + side + 2.7)
     riser = (x + 0.1, x + 2.6) if top_exit == "L" else (x + side - 2.6, x + side - 0.1)
-    d.via("met2", "met3", tab[0], y - 0.2, tab[1], y + 2.3)
-    router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2, y + 2.3)
+    d.via("met2", "met3", tab[0], y - 0.2 + tab_y, tab[1], y + 2.3 + tab_y)
+    router.pin(bottom, exit, tab[0] if exit == "R" else tab[1], y - 0.2 + tab_y, y + 2.3 + tab_y)
     d.cuts("via3", riser[0], y + 0.16, riser[1], y + side - 0.16)
     d.box("met4", riser[0], y + 0.1, riser[1], y + side + 4.0)
     d.via("met2", "met4", riser[0], y + side + 1.6, riser[1], y + side + 4.0)
@@ -258,7 +299,9 @@ def mim(d, router, x, y, side, bottom, top, exit, top_exit=None):
 
 
 def resistor(d, router, x, y, w, l, bottom, top, exit):
-    """res_high_po standing from y, centred on x; its ends leave as met2 pins on the exit side."""
+    """res_high_po standing from y, centred on x; its ends leave as met2 pins on the exit side, or on
+    the sides of a two-letter exit (bottom end first)."""
+    sides = exit * 2 if len(exit) == 1 else exit
     half = w / 2
     body = (y + 2.08, y + 2.08 + l)
     end = body[1] + 2.08
@@ -269,7 +312,7 @@ def resistor(d, router, x, y, w, l, bottom, top, exit):
     d.box("psdm", x - half - 0.11, y - 0.11, x + half + 0.11, end + 0.11)
     d.box("npc", x - half - 0.095, y - 0.095, x + half + 0.095, end + 0.095)
     slots = max(1, int((w - 0.35) / 0.71 + 1e-6) + 1)
-    for net, (a, b) in ((bottom, (y + 0.08, y + 2.08)), (top, (body[1], end - 0.08))):
+    for net, (a, b), exit in ((bottom, (y + 0.08, y + 2.08), sides[0]), (top, (body[1], end - 0.08), sides[1])):
         for slot in range(slots):
             cx = x + (slot - (slots - 1) / 2) * 0.71
             d.box("licon", cx - 0.095, a, cx + 0.095, b)
@@ -280,6 +323,34 @@ def resistor(d, router, x, y, w, l, bottom, top, exit):
         d.via("met1", "met2", x - pad, a - 0.08, x + pad, b + 0.08)
         router.pin(net, exit, x - pad if exit == "R" else x + pad, a - 0.08, b + 0.08)
     return end
+
+
+def lying_resistor(d, x, y, w, l, sign):
+    """res_high_po lying along x from x outwards (sign), centred on y. Returns the met2 pads of its
+    inner and outer ends as boxes."""
+    half = w / 2
+
+    def span(a, b, low, high):
+        x1, x2 = sorted((x + sign * a, x + sign * b))
+        return x1, y + low, x2, y + high
+
+    end = 2.08 + l + 2.08
+    d.box("poly", *span(0, end, -half, half))
+    d.box("polyres", *span(2.08, 2.08 + l, -half, half))
+    rpm = max(half + 0.2, 0.635)
+    d.box("rpm", *span(-0.2, end + 0.2, -rpm, rpm))
+    d.box("psdm", *span(-0.11, end + 0.11, -half - 0.11, half + 0.11))
+    d.box("npc", *span(-0.095, end + 0.095, -half - 0.095, half + 0.095))
+    pads = []
+    for a, b in ((0.08, 2.08), (2.08 + l, end - 0.08)):
+        d.box("licon", *span(a, b, -0.095, 0.095))
+        d.box("li", *span(a - 0.08, b + 0.08, -half, half))
+        d.cuts("mcon", *span(a - 0.08, b + 0.08, -half, half))
+        pad = max(half, 0.3)
+        box = span(a - 0.08, b + 0.08, -pad, pad)
+        d.via("met1", "met2", *box)
+        pads.append(box)
+    return pads
 
 
 def tap_strip(d, x1, y1, x2, y2, kind):
@@ -314,9 +385,11 @@ class Router:
     def pin(self, net, side, x, y1, y2):
         self.pins.append((net, side, snap(x + self.d.dx), snap(y1), snap(y2)))
 
-    def take(self, net, side=None):
-        """Remove a local net's pins from the routing and return them."""
-        mine = [pin for pin in self.pins if pin[0] == net and side in (None, pin[1])]
+    def take(self, net, side=None, sign=None):
+        """Remove a local net's pins from the routing and return them, only those on one side of
+        the axis if sign is given."""
+        mine = [pin for pin in self.pins if pin[0] == net and side in (None, pin[1])
+                and sign in (None, 1 if pin[2] > 0 else -1)]
         if not mine:
             raise ValueError(f"no pins for {net}")
         self.pins = [pin for pin in self.pins if pin not in mine]
@@ -348,18 +421,18 @@ class Router:
                 else:
                     column = {"x": x, "width": width, "spans": []}
                     columns.append(column)
-                    x += sign * (width + 1.0)
+                    x += sign * (width + TRUNK_SPACE)
                 column["spans"].append(span)
                 a = column["x"]
                 trunks[(net, side)] = (min(a, a + sign * column["width"]), max(a, a + sign * column["width"]))
         straps = sorted(net for net in nets if (net, "L") in trunks and (net, "R") in trunks)
-        strap_y = {net: bottom - index * 3.0 for index, net in enumerate(straps)}
+        strap_y = {net: bottom - index * (STRAP + STRAP_SPACE) for index, net in enumerate(straps)}
         for (net, side), (a, b) in trunks.items():
             mine = [pin for pin in self.pins if pin[0] == net and pin[1] == side]
             low = min(pin[3] for pin in mine)
             high = max(pin[4] for pin in mine)
             if net in strap_y:
-                low = strap_y[net] - 2.0
+                low = strap_y[net] - STRAP
             d.box("met3", a, low, b, high)
             for _, _, x, y1, y2 in mine:
                 d.box("met2", min(x, a), y1, max(x, b), y2)
@@ -368,10 +441,10 @@ class Router:
                 d.label("met3", net, (a + b) / 2, high - 0.5)
         for net, y in strap_y.items():
             (a, _), (_, b) = trunks[(net, "L")], trunks[(net, "R")]
-            d.box("met4", a, y - 2.0, b, y)
+            d.box("met4", a, y - STRAP, b, y)
             for side in "LR":
-                d.via("met3", "met4", *trunks[(net, side)][:1], y - 2.0, trunks[(net, side)][1], y)
-        return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - 2.0
+                d.via("met3", "met4", *trunks[(net, side)][:1], y - STRAP, trunks[(net, side)][1], y)
+        return min(a for a, _ in trunks.values()), max(b for _, b in trunks.values()), min(strap_y.values(), default=bottom) - STRAP
 
 
 # The pairs' rows are mirror images about the axis, M1's tracks on the right where M2's are on
@@ -406,7 +479,7 @@ def row_width(islands, l, gap=0.6, mirror=None):
 
 
 def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, track_width, half_span, mirror=None,
-             flip=(), split=()):
+             flip=(), split=(), both_ends=False):
     """A centred row with its tracks drawn to +-half_span and led out; returns the row's top.
     mirror: pairs of nets on neighbouring tracks that trade heights at the axis (see mos_row).
     flip: nets whose crossovers are drawn mirrored. split: tracks left open over the crossovers."""
@@ -421,7 +494,7 @@ def draw_row(d, router, y, w, l, kind, islands, track_nets, gate_nets, exits, tr
         y = max(b for _, b in tracks.values()) + 0.6
     # gate tracks that cross over need room for the hop between them
     gates = stack_tracks(y + w + 0.28 + BAR + 0.5, gate_nets, 0.8, 1.0 if mirror else 0.45)
-    mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror)
+    mos_row(d, x0, y, w, l, kind, islands, tracks, gates, mirror=mirror, both_ends=both_ends)
     spans = list(tracks.items()) + list(gates.items())
     for net, (a, b) in spans:
         if net in split:
@@ -491,7 +564,7 @@ def draw_pairs(d, router, y):
     for index, islands in enumerate(tail_rows):
         top, found = draw_row(d, router, row_y, M12_W, M12_L, "n", islands, ["tail", "xp", "xn"],
                               ["tail", "gp", "gn"], exits, 2.0, half_span, mirror=TAIL_MIRROR,
-                              flip=set(TAIL_MIRROR) if index % 2 else ())
+                              flip=set(TAIL_MIRROR) if index % 2 else (), both_ends=True)
         tracks += found
         row_y = top + 1.5
     ring_top = row_y - 1.5 + 0.8
@@ -509,12 +582,17 @@ def draw_pairs(d, router, y):
     # on either side of it, which would otherwise meet it unequally
     top, found = draw_row(d, router, row_y, M34_W, M34_L, "n", colpitts, ["outp", "outn", "pw", "sp", "sn"],
                           ["vg", "pw"], exits, 1.7, half_span, mirror=COLPITTS_MIRROR, split={"pw"},
-                          flip={"sp", "sn"})
+                          flip={"sp", "sn"}, both_ends=True)
     ring_top = top + 0.8
     tap_ring(d, -ring_x, ring_bottom, ring_x, ring_top, "p")
     tie_ring(d, -ring_x, ring_x, found, "pw")
     dnw_top = ring_top + 0.41 + 0.6 + 1.03
     deep_nwell(d, -dnw_x, dnw_bottom, dnw_x, dnw_top)
+
+    # the isolated p-wells are the deep n-well less its n-well ring and the strip between them
+    inner = dnw_x - 1.03
+    d.wells = {"tail": (dnw_bottom + 1.03, strip[0]), "pw": (strip[1], dnw_top - 1.03)}
+    d.wells = {net: (2 * inner * (top - bottom), 2 * (2 * inner + top - bottom)) for net, (bottom, top) in d.wells.items()}
 
     # the ring at VDD, through the n-well strip's height
     vdd = (strip[0] + 0.3, strip[1] - 0.3)
@@ -524,7 +602,35 @@ def draw_pairs(d, router, y):
         x1, x2 = side_box(sign, dnw_x - 0.235, half_span)
         d.box("met2", x1, vdd[0], x2, vdd[1])
         router.pin("vdd", side, sign * half_span, *vdd)
-    return dnw_top
+    router.take("tail")
+    # TAIL runs over every gp/gn crossover, so the hops of both rows see it alike
+    d.tail_cover = max(b for net, (_, b) in tracks if net in ("gp", "gn"))
+    return dnw_top, [span for net, span in tracks if net == "tail"]
+
+
+def resistor_body(d, layer, x1, y1, x2, y2, name):
+    """Metal under the kit's resistor marker between two taps; Magic extracts it as
+    res_generic_m4 or m5. Returns the segment's name, w and l (current along y)."""
+    marker = {"met4": "rm4", "met5": "rm5"}[layer]
+    d.box(layer, x1, y1, x2, y2)
+    d.box(marker, x1, y1, x2, y2)
+    return name, layer, snap(abs(x2 - x1)), snap(abs(y2 - y1))
+
+
+def draw_tail_line(d, mirror_spans, pair_spans):
+    """TAIL on met4 up the axis from the cascode rows to the M1/M2 rows, tapped at every tail
+    track on the way, with one resistor segment between the mirror and the pairs."""
+    half = TAIL_W / 2
+    for a, b in mirror_spans + pair_spans:
+        d.via("met2", "met4", -half, a, half, b)
+    low = min(a for a, _ in mirror_spans)
+    mirror_top = max(b for _, b in mirror_spans)
+    pair_bottom = min(a for a, _ in pair_spans)
+    high = max(b for _, b in pair_spans)
+    d.box("met4", -half, low, half, mirror_top)
+    d.box("met4", -half, pair_bottom, half, max(high, d.tail_cover))
+    d.label("met4", "tail", 0.0, high - 0.3)
+    return [resistor_body(d, "met4", -half, mirror_top, half, pair_bottom, "rtail")]
 
 
 def fingers(nf, drain, gate, source):
@@ -532,7 +638,7 @@ def fingers(nf, drain, gate, source):
     return ([source if index % 2 == 0 else drain for index in range(nf + 1)], [gate] * nf)
 
 
-def draw_group(d, router, y, kind, rows, exits, well="vdd"):
+def draw_group(d, router, y, kind, rows, exits, well="vdd", collect=None):
     """Rows stacked from y inside one tap ring: n rows in the substrate (ring at VSS), p rows in an
     n-well (ring at VDD). rows: (w, l, islands, track nets, gate nets, track width[, mirror]).
     Returns the top."""
@@ -548,6 +654,8 @@ def draw_group(d, router, y, kind, rows, exits, well="vdd"):
         top, found = draw_row(d, router, row_y, w, l, kind, islands, track_nets, gate_nets, exits, width, half_span,
                               mirror=mirror[0] if mirror else None)
         spans += found
+        if collect is not None:
+            collect += [(net, span) for net, span in found]
         row_y = top + 1.5
         if index < len(rows) - 1:
             # taps between the rows keep every diffusion within the latch-up distance
@@ -566,8 +674,8 @@ def draw_group(d, router, y, kind, rows, exits, well="vdd"):
 
 
 def draw_tail(d, router, y):
-    """Core tail mirror with its reference in the middle of the array, bias branch, EN switching and
-    the hold capacitors; returns the top."""
+    """Core tail mirror with its reference in the middle of the array, bias branch and EN switching,
+    with the cascode rows on top. Returns the top and the cascode rows' TAIL tracks."""
     exits = {"ibias": "L", "ref_mid": "L", "vbn": "L", "pbias": "L", "cas_source": "L", "tail": "L",
              "vss": "LR", "en": "R", "en_b": "R", "en_d": "R", "vcb": "R", "vcb_bias": "R",
              "core_mid": "R", "vdd": "R"}
@@ -578,31 +686,6 @@ def draw_tail(d, router, y):
     half_c = fingers(third // 2, "tail", "vcb", "core_mid")
     reference = fingers(REF_NF, "ref_mid", "ibias", "vss")
     reference_c = fingers(REF_NF, "ibias", "vcb_bias", "ref_mid")
-    rows = [
-        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
-        (MIRROR_W, MIRROR_L, [half, reference, half], ["vss", "core_mid", "ref_mid"], ["vbn", "ibias"], 0.8),
-        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
-        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
-        (MIRROR_W, CASCODE_L, [half_c, reference_c, half_c], ["core_mid", "tail", "ref_mid", "ibias"],
-         ["vcb", "vcb_bias"], 0.56),
-        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
-        (BIAS_W, BIAS_L, [fingers(1, "pbias", "vbn", "vss")], ["vss", "pbias"], ["vbn"], 1.2),
-        (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
-         ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),
-        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
-         ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
-        (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
-    ]
-    y = draw_group(d, router, y, "n", rows, exits) + 3.0
-    rows = [
-        (BIAS_W, BIAS_L, [fingers(1, "pbias", "pbias", "vdd"), fingers(1, "vcb_bias", "pbias", "vdd")],
-         ["vdd", "pbias", "vcb_bias"], ["pbias"], 0.8),
-        (EN_W, 0.15, [fingers(EN1P_NF, "en_b", "en", "vdd"), fingers(EN2P_NF, "en_d", "en_b", "vdd")],
-         ["vdd", "en_b", "en_d"], ["en", "en_b"], 0.8),
-        (SWP_W, 0.15, [fingers(SWP_NF, "vcb_bias", "en_b", "vcb")], ["vcb", "vcb_bias"], ["en_b"], 1.2),
-    ]
-    y = draw_group(d, router, y, "p", rows, exits) + 3.0
-
     # filter and cascode bias resistors in the substrate
     ring_bottom = y + 0.41
     end = resistor(d, router, -3.0, ring_bottom + 1.5, RFILTER_W, RFILTER_L, "ibias", "vbn", "L")
@@ -613,25 +696,111 @@ def draw_tail(d, router, y):
     router.pin("vss", "R", 5.0, ring_bottom + 6.0, ring_bottom + 7.0)
     y = ring_top + 3.0
 
-    # hold and compensation capacitors, two to a band
-    pairs = [((CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn")),
-             ((CVBN_SIDE, "vss", "vbn"), (CPBIAS_SIDE, "vdd", "pbias")),
-             ((CDRAIN_SIDE, "vbn", "en_b"), (CGATE_SIDE, "vcb_bias", "en_d"))]
-    for (left_side, left_bottom, left_top), (right_side, right_bottom, right_top) in pairs:
-        top = mim(d, router, -left_side - 2.0, y, left_side, left_bottom, left_top, "L")
-        top = max(top, mim(d, router, 2.0, y, right_side, right_bottom, right_top, "R"))
-        y = top + 3.0
-    return y
+    rows = [
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "pbias", "vdd"), fingers(1, "vcb_bias", "pbias", "vdd")],
+         ["vdd", "pbias", "vcb_bias"], ["pbias"], 0.8),
+        (EN_W, 0.15, [fingers(EN1P_NF, "en_b", "en", "vdd"), fingers(EN2P_NF, "en_d", "en_b", "vdd")],
+         ["vdd", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (SWP_W, 0.15, [fingers(SWP_NF, "vcb_bias", "en_b", "vcb")], ["vcb", "vcb_bias"], ["en_b"], 1.2),
+    ]
+    y = draw_group(d, router, y, "p", rows, exits) + 3.0
+
+    rows = [
+        (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
+        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
+         ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
+        (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
+         ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),
+        (BIAS_W, BIAS_L, [fingers(1, "pbias", "vbn", "vss")], ["vss", "pbias"], ["vbn"], 1.2),
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, MIRROR_L, [half, reference, half], ["vss", "core_mid", "ref_mid"], ["vbn", "ibias"], 0.8),
+        (MIRROR_W, MIRROR_L, [mirror], ["vss", "core_mid"], ["vbn"], 1.2),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+        (MIRROR_W, CASCODE_L, [half_c, reference_c, half_c], ["core_mid", "tail", "ref_mid", "ibias"],
+         ["vcb", "vcb_bias"], 0.56),
+        (MIRROR_W, CASCODE_L, [cascode], ["core_mid", "tail"], ["vcb"], 1.2),
+    ]
+    found = []
+    y = draw_group(d, router, y, "n", rows, exits, collect=found) + 3.0
+    router.take("tail")
+    return y, [span for net, span in found if net == "tail"]
 
 
-def tank_mim(d, sign, y, side):
-    """A tank MIM on one side of the axis, its capm's inner edge under the bus there; the top plate
-    is contacted only by a via3 column under the bus. Returns the bottom plate's box."""
+def mim_columns(d, router, y, columns, inner_x, mirrored=False):
+    """MIMs stacked in a column on each side from y, the capm's inner edge inner_x from the axis,
+    over rows that use no metal above met2. Each MIM moves up until its pins clear the pins already
+    on its side. columns: side -> (side length, bottom net, top net) from the bottom. mirrored:
+    both columns hold the same sizes, placed at the same heights. Returns the top."""
+    def clear(side, a, b):
+        # pins of the same net keep clear too, or their trunk vias would overlap
+        return all(pin[1] != side or pin[3] > b + 0.5 or pin[4] < a - 0.5 for pin in router.pins)
+
+    def place(level_y, items):
+        """The first height from level_y, and a tab offset, that clear every side's pins."""
+        size = max(item[1][0] for item in items)
+        for _ in range(MIM_TRIES):
+            tabs = [0.25 * step for step in range(int((size - 2.1) / 0.25) + 1)]
+            free = [tab for tab in tabs
+                    if all(clear(side, level_y - 0.2 + tab, level_y + 2.3 + tab) for side, _ in items)]
+            if free and all(clear(side, level_y + mim_side + 1.6, level_y + mim_side + 4.0)
+                            for side, (mim_side, _, _) in items):
+                return level_y, free[0]
+            level_y += 0.25
+        raise ValueError(f"no room for the MIMs {items}")
+
+    def draw(side, level_y, tab, item):
+        mim_side, bottom, top = item
+        # outer edges aligned, so that every tab and riser lies outside the rows below
+        outer = inner_x + max(size for size, _, _ in columns[side])
+        x = -outer if side == "L" else outer - mim_side
+        return mim(d, router, x, level_y, mim_side, bottom, top, side, tab=tab) + 3.0
+
+    if mirrored:
+        if [size for size, _, _ in columns["L"]] != [size for size, _, _ in columns["R"]]:
+            raise ValueError("mirrored MIM columns need the same sizes on both sides")
+        for left, right in zip(columns["L"], columns["R"]):
+            y, tab = place(y, [("L", left), ("R", right)])
+            y = max(draw("L", y, tab, left), draw("R", y, tab, right))
+        return y
+    tops = []
+    for side, stack in columns.items():
+        column_y = y
+        for item in stack:
+            column_y, tab = place(column_y, [(side, item)])
+            column_y = draw(side, column_y, tab, item)
+        tops.append(column_y)
+    return max(tops)
+
+
+# The tail's hold and compensation MIMs over the driver and tail rows, each on the side where its
+# nets already leave the rows, so that few nets need trunks on both sides
+TAIL_MIMS = {
+    "L": [(CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"), (CVBN_SIDE, "vss", "vbn"),
+          (CPBIAS_SIDE, "vdd", "pbias"), (CDRAIN_SIDE, "vbn", "en_b")],
+    "R": [(CVCB_SIDE, "vss", "vcb_bias"), (CVBN_SIDE, "vss", "vbn"), (CGATE_SIDE, "vcb_bias", "en_d"),
+          (CON_SIDE, "vss", "on1"), (CBIAS_SIDE, "vss", "bias2")],
+}
+# The bit drivers' hold MIMs beside the pairs and C1, mirrored in size and height, so that the
+# pairs' nets meet the same VSS plates on both sides.
+DRIVER_MIMS = {
+    "L": [(CON_SIDE, "vss", "on0"), (CBIAS_SIDE, "vss", "bias0")],
+    "R": [(CON_SIDE, "vss", "on2"), (CBIAS_SIDE, "vss", "bias1")],
+}
+
+
+def tank_mim(d, sign, y, side, taps, name):
+    """A tank MIM on one side of the axis, its capm's inner edge under the bus there. The top plate
+    is contacted only by a via3 column under the bus, with via4 to the bus at its middle, which is
+    the MIM's tap. Returns the bottom plate's box."""
     x1, x2 = sorted((sign * MIM_INNER, sign * (MIM_INNER + side)))
     d.box("capm", x1, y, x2, y + side)
     d.box("met3", x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2)
-    d.cuts("via3", sign * (BUS_X - BUS_W / 2), y + 0.16, sign * (BUS_X + BUS_W / 2), y + side - 0.16)
+    column = side_box(sign, BUS_X - BUS_W / 2, BUS_X + BUS_W / 2)
+    d.cuts("via3", column[0], y + 0.16, column[1], y + side - 0.16)
+    d.box("met4", column[0], y + 0.1, column[1], y + side - 0.1)
+    middle = y + side / 2
+    d.via("met4", "met5", column[0], middle - TAP_H / 2, column[1], middle + TAP_H / 2)
+    taps.append((name, middle - TAP_H / 2, middle + TAP_H / 2))
     return x1 - 0.2, y - 0.2, x2 + 0.2, y + side + 0.2
 
 
@@ -662,7 +831,7 @@ def group_half_span(rows):
 
 
 def draw_drivers(d, router, y):
-    """Bit drivers; their hold MIMs sit beside the bank. Returns the top."""
+    """Bit drivers; their hold MIMs sit beside the pairs. Returns the top."""
     bits = range(3)
     exits = {"vss": "LR", "vdd": "R", "vlo": "R", "vmid": "L"}
     exits.update({f"b{bit}": "L" for bit in bits})
@@ -690,28 +859,30 @@ def draw_drivers(d, router, y):
 
 
 def draw_core(d, router, y):
-    """The pairs with the whole tank around them. OUTP runs on a met4 bus left of the axis and
-    OUTN on its mirror, over C1, Cc, the varactor couplers and the bank MIMs stacked above the
-    deep n-well. The Cc and varactor gate nets, SP, SN and the bank nodes are joined by short
-    local met3 trunks; everything else leaves as pins for the side trunks. Returns the top."""
-    dnw_top = draw_pairs(d, router, y)
+    """The pairs with the whole tank above them. From the deep n-well up: C1 with the VGX gate
+    resistors, Cc, the varactor couplers with the fixed MIM between them, the varactors on either
+    side of the axis with their strap, then the bank. OUTP and OUTN run on met5 buses over the MIMs'
+    inner edges, in resistor segments between the taps. Returns the TAIL spans of the M1/M2 rows
+    and the bus segments."""
+    dnw_top, pair_spans = draw_pairs(d, router, y)
+    driver_mims_top = mim_columns(d, router, y, DRIVER_MIMS, DRIVER_MIM_X, mirrored=True)
     sides = ((-1, "L", "p", "n"), (1, "R", "n", "p"))
     out = {-1: "outp", 1: "outn"}
-    bus_bottom = {}
+    taps = {-1: [], 1: []}
     for sign, side, _, _ in sides:
         (_, _, x, y1, y2), = router.take(out[sign])
         far = BUS_X + BUS_W / 2
         x1, x2 = side_box(sign, abs(x), far)
         d.box("met2", x1, y1, x2, y2)
         x1, x2 = side_box(sign, BUS_X - BUS_W / 2, far)
-        d.via("met2", "met4", x1, y1, x2, y2)
-        bus_bottom[sign] = y1
+        d.via("met2", "met5", x1, y1, x2, y2)
+        taps[sign].append(("m3", y1, y2))
 
     # C1 and the VGX gate resistors
     y = dnw_top + 3.0
     gate_pins = {}
     for sign, side, mine, other in sides:
-        plate = tank_mim(d, sign, y, C1_SIDE)
+        plate = tank_mim(d, sign, y, C1_SIDE, taps[sign], "c1")
         source = f"s{mine}"
         near = MIM_INNER + C1_SIDE + 0.2
         join(d, router.take(source), *side_box(sign, near - 1.0, near), reach=[(plate[1], plate[1] + 1.0)])
@@ -726,35 +897,83 @@ def draw_core(d, router, y):
 
     # coupling capacitors, each on the side of the tank node that drives it
     y = top + 3.0
+    if driver_mims_top > y:
+        raise ValueError("the drivers' hold MIMs reach the coupling capacitors")
     for sign, _, _, _ in sides:
-        plate = tank_mim(d, sign, y, CC_SIDE)
+        plate = tank_mim(d, sign, y, CC_SIDE, taps[sign], "cc")
         near = MIM_INNER + C1_SIDE + 3.0
         join(d, gate_pins[sign], *side_box(sign, near, near + 1.0), reach=[(plate[1], plate[1] + 1.0)])
-    cc_bottom, top = y, y + CC_SIDE + 0.2
+    top = y + CC_SIDE + 0.2
 
-    # varactor couplers with the fixed capacitor between them; varactors and their gate resistors
-    # outside the couplers, from the Cc band up
+    # varactor couplers with the fixed capacitor between them
     y = top + 3.0
-    column_top = y + CVAR_SIDE
-    for sign, side, mine, other in sides:
-        gate = f"gv{mine}"
-        plate = tank_mim(d, sign, y, CVAR_SIDE)
-        edge = MIM_INNER + CVAR_SIDE + 0.2
-        rows = varactor_rows(gate)
-        half_span = group_half_span(rows)
-        outward, inward = side, "R" if side == "L" else "L"
-        exits = {"vmid": outward, "vtune": outward, gate: inward}
-        x = sign * (edge + 1.0 + 2.3)
-        end = resistor(d, router, x, cc_bottom + 1.0, RVAR_W, RVAR_L, gate, "vlo", outward)
-        tap_ring(d, x - 1.6, cc_bottom, x + 1.6, end + 1.0, "p")
-        with d.shifted(sign * (edge + 0.5 + half_span)):
-            group_top = draw_group(d, router, end + 2.5, "p", rows, exits, well="vmid")
-        column_top = max(column_top, group_top)
-        join(d, router.take(gate), *side_box(sign, edge, edge + 1.0), reach=[(plate[1], plate[3])])
+    couplers = {}
+    for sign, _, _, _ in sides:
+        couplers[sign] = tank_mim(d, sign, y, CVAR_SIDE, taps[sign], "cv")
+    draw_fixed(d, y + (CVAR_SIDE - CFIX_SIDE) / 2)
+    y += CVAR_SIDE + 0.2
 
-    # fixed capacitor: top plate to OUTP and bottom plate to OUTN, each by a short met4 strap
+    # coil ports just above the couplers, where the bank and the rest of the tank weigh about the same
+    port_y = y + 1.0
+    for sign in (-1, 1):
+        taps[sign].append(("port", port_y, port_y + TAP_H))
+    y = draw_varactors(d, router, y + 3.0 + TAP_H, couplers) + 3.0
+
+    # bank units: switch on the axis, MIMs under the buses, node resistors lying outside the MIMs
+    exits = {"vss": "LR"}
+    for unit, bit in enumerate(BANK_BITS):
+        nodes = {-1: f"np{unit}", 1: f"nn{unit}"}
+        exits.update({nodes[-1]: "L", nodes[1]: "R", f"on{bit}": "LR"})
+        # the switch in two mirrored halves, drain and source traded, so both nodes carry the same
+        # diffusion and meet VSS and the bit's gate net alike
+        halves = [fingers(SW_NF // 2, nodes[-1], f"on{bit}", nodes[1]),
+                  fingers(SW_NF // 2, nodes[1], f"on{bit}", nodes[-1])]
+        rows = [(SW_W, 0.15, halves, [nodes[-1], nodes[1], "vss"], [f"on{bit}"], 0.8,
+                 {nodes[-1]: nodes[1], nodes[1]: nodes[-1]})]
+        top = draw_group(d, router, y, "n", rows, exits)
+        mim_y = y + 0.5
+        for sign, side, _, _ in sides:
+            tank_mim(d, sign, mim_y, CBANK_SIDE, taps[sign], f"u{unit}")
+            # The node trunk keeps 1.35 um from the capm, because Magic's capm.11 reads any met3
+            # nearer than 1.34 um that is not the plate's own surround.
+            x1, x2 = side_box(sign, 11.9, MIM_INNER)
+            d.box("met3", x1, mim_y + 1.0, x2, mim_y + 3.0)
+            # Units of one bit are alike, so LVS cannot tell them apart and their node nets would
+            # keep no schematic name. The labels give the extraction those names for the probes.
+            d.label("met3", f"xtank_{BANK_UNITS[unit]}_{nodes[sign][:2]}", (x1 + x2) / 2, mim_y + 2.0)
+            join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
+
+            # node resistor, its inner end on a met3 tab from the plate's outer edge
+            inner, outer = lying_resistor(d, sign * RBANK_X, y + RBANK_Y, RBANK_W, RBANK_L, sign)
+            x1, x2 = side_box(sign, MIM_INNER + CBANK_SIDE, RBANK_X + 2.08)
+            d.box("met3", x1, inner[1], x2, inner[3])
+            d.cuts("via2", *inner)
+            router.pin(f"bias{bit}", side, outer[0] if side == "L" else outer[2], outer[1], outer[3])
+        y = top + BANK_SPACE
+
+    # the buses, in one resistor segment between each two taps, and the port labels
+    segments = []
+    for sign, side, mine, _ in sides:
+        x1, x2 = side_box(sign, BUS5_IN, BUS5_OUT)
+        ordered = sorted(taps[sign], key=lambda tap: tap[1])
+        for name, y1, y2 in ordered:
+            d.box("met5", x1, y1, x2, y2)
+            if name == "port":
+                d.label("met5", out[sign], (x1 + x2) / 2, (y1 + y2) / 2)
+        port = [tap[0] for tap in ordered].index("port")
+        for index, ((low, _, low_top), (high, high_bottom, _)) in enumerate(zip(ordered, ordered[1:])):
+            # each segment is named after the tap farther from the port
+            far = low if index < port else high
+            segments.append(resistor_body(d, "met5", x1, low_top, x2, high_bottom, f"r{mine}_{far}"))
+        near = MIM_INNER + C1_SIDE + 0.2
+        d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
+    return pair_spans, segments
+
+
+def draw_fixed(d, fix_y):
+    """Fixed capacitor on the axis: top plate to OUTP and bottom plate to OUTN, each by a short met4
+    strap to the couplers' tap columns."""
     half = CFIX_SIDE / 2
-    fix_y = y + (CVAR_SIDE - CFIX_SIDE) / 2
     middle = fix_y + half
     d.box("capm", -half, fix_y, half, fix_y + CFIX_SIDE)
     d.box("met3", -half - 0.2, fix_y - 0.2, half + 2.5, fix_y + CFIX_SIDE + 0.2)
@@ -770,53 +989,64 @@ def draw_core(d, router, y):
     reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
     for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
         d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
-        d.cuts("via3", -1.25, y1, 1.25, y2)
+        d.cuts("via3", -min(BALANCE_HALF_W, 1.25), y1, min(BALANCE_HALF_W, 1.25), y2)
     d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
-    y = max(column_top, y + CVAR_SIDE + 0.2) + 3.0
 
-    # bank units: switch on the axis, node resistors beside it, MIMs under the buses
-    exits = {"vss": "LR"}
-    for unit, bit in enumerate(BANK_BITS):
-        nodes = {-1: f"np{unit}", 1: f"nn{unit}"}
-        exits.update({nodes[-1]: "L", nodes[1]: "R", f"on{bit}": "LR"})
-        # the switch in two mirrored halves, drain and source traded, so both nodes carry the same
-        # diffusion and meet VSS and the bit's gate net alike
-        halves = [fingers(SW_NF // 2, nodes[-1], f"on{bit}", nodes[1]),
-                  fingers(SW_NF // 2, nodes[1], f"on{bit}", nodes[-1])]
-        rows = [(SW_W, 0.15, halves, [nodes[-1], nodes[1], "vss"], [f"on{bit}"], 0.8,
-                 {nodes[-1]: nodes[1], nodes[1]: nodes[-1]})]
-        draw_group(d, router, y + 6.0, "n", rows, exits)
-        mim_y = y + 8.0
-        for sign, side, _, _ in sides:
-            x = sign * 9.0
-            end = resistor(d, router, x, y + 1.0, RBANK_W, RBANK_L, nodes[sign], f"bias{bit}", side)
-            tap_ring(d, x - 1.6, y, x + 1.6, end + 1.0, "p")
-            tank_mim(d, sign, mim_y, CBANK_SIDE)
-            # The node trunk keeps 1.35 um from the capm, because Magic's capm.11 reads any met3
-            # nearer than 1.34 um that is not the plate's own surround.
-            x1, x2 = side_box(sign, 11.9, MIM_INNER)
-            d.box("met3", x1, mim_y + 1.0, x2, mim_y + 3.0)
-            # Units of one bit are alike, so LVS cannot tell them apart and their node nets would
-            # keep no schematic name. The labels give the extraction those names for the probes.
-            d.label("met3", f"xtank_{BANK_UNITS[unit]}_{nodes[sign][:2]}", (x1 + x2) / 2, mim_y + 2.0)
-            join(d, router.take(nodes[sign]), *side_box(sign, 11.9, 12.9), reach=[(mim_y + 1.0, mim_y + 3.0)])
-        bus_top = mim_y + CBANK_SIDE
 
-        # the drivers' hold MIMs, outside the bank MIMs from the second unit up, where their pins
-        # fall between the units' own
-        if 1 <= unit <= 3:
-            mim(d, router, -DRIVER_MIM_X - CON_SIDE, y - 2.0, CON_SIDE, "vss", f"on{unit - 1}", "L")
-            mim(d, router, DRIVER_MIM_X, y + 4.0, CBIAS_SIDE, "vss", f"bias{unit - 1}", "R")
-        y = end + 1.41 + 2.0
+def draw_varactors(d, router, y, couplers):
+    """The two varactor arrays on either side of the axis, their gates dropping into the coupler
+    plates below and their gate resistors outside them. VTUNE and VMID leave each array on the axis
+    side for met3 collectors, which a met4 strap across the axis joins; the ports sit on the
+    strap's middle. Returns the top."""
+    top = y
+    segments = []
+    bars = {}
+    for sign, side, mine in ((-1, "L", "p"), (1, "R", "n")):
+        gate = f"gv{mine}"
+        rows = varactor_rows(gate)
+        half_span = group_half_span(rows)
+        inward, outward = ("R", "L") if side == "L" else ("L", "R")
+        exits = {"vmid": inward, "vtune": inward, gate: outward}
+        with d.shifted(sign * (VAR_GAP + half_span)):
+            group_top = draw_group(d, router, y, "p", rows, exits, well="vmid")
+        edge = VAR_GAP + 2 * half_span
+        x = sign * (edge + 3.6)
+        end = resistor(d, router, x, y, RVAR_W, RVAR_L, gate, "vlo", inward + outward)
+        tap_ring(d, x - 1.6, y - 1.0, x + 1.6, end + 1.0, "p")
+        plate = couplers[sign]
+        join(d, router.take(gate), *side_box(sign, edge + 0.5, edge + 1.5), reach=[(plate[3] - 1.0, plate[3])])
+        top = max(top, group_top, end + 1.41)
+        bars[sign] = group_top
+    strap_y = max(bars.values()) + 1.5
+    tune_y, mid_y, feed_y = strap_y, strap_y + STRAP_W + 1.5, strap_y + 2 * (STRAP_W + 1.5)
+    for sign in (-1, 1):
+        join(d, router.take("vtune", sign=sign), *side_box(sign, *TUNE_COLLECTOR),
+             reach=[(tune_y, tune_y + STRAP_W)])
+        join(d, router.take("vmid", "R" if sign < 0 else "L", sign), *side_box(sign, *MID_COLLECTOR),
+             reach=[(mid_y, mid_y + STRAP_W)])
+    for net, bar_y, (inner, outer) in (("vtune", tune_y, TUNE_COLLECTOR), ("vmid", mid_y, MID_COLLECTOR)):
+        d.box("met4", -STRAP_TAP, bar_y, STRAP_TAP, bar_y + STRAP_W)
+        d.label("met4", net, 0.0, bar_y + STRAP_W / 2)
+        for sign, mine in ((-1, "p"), (1, "n")):
+            x1, x2 = side_box(sign, inner, outer)
+            d.via("met3", "met4", x1, bar_y, x2, bar_y + STRAP_W)
+            x1, x2 = side_box(sign, STRAP_TAP, inner)
+            name = f"r{net}_{mine}"
+            d.box("met4", x1, bar_y, x2, bar_y + STRAP_W)
+            d.box("rm4", x1, bar_y, x2, bar_y + STRAP_W)
+            segments.append((name, "met4", snap(STRAP_W), snap(x2 - x1)))
+    d.strap_segments = segments
 
-    # the buses and the labels of the local ports
-    for sign, side, mine, _ in sides:
-        x1, x2 = side_box(sign, BUS_X - BUS_W / 2, BUS_X + BUS_W / 2)
-        d.box("met4", x1, bus_bottom[sign], x2, bus_top)
-        d.label("met4", out[sign], (x1 + x2) / 2, (bus_bottom[sign] + bus_top) / 2)
-        near = MIM_INNER + C1_SIDE + 0.2
-        d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
-    return y
+    # VMID for the bit drivers, from the trunks to the strap's middle above the VTUNE strap; fed from
+    # both sides, so that the buses above meet it alike
+    feed_x = VAR_GAP + 2 * group_half_span(varactor_rows("gvp")) + 3.6 + 4.0
+    for sign, side in ((-1, "L"), (1, "R")):
+        x1, x2 = side_box(sign, feed_x - 1.0, feed_x)
+        d.via("met2", "met4", x1, feed_y, x2, feed_y + STRAP_W)
+        router.pin("vmid", side, sign * feed_x, feed_y, feed_y + STRAP_W)
+    d.box("met4", -feed_x, feed_y, feed_x, feed_y + STRAP_W)
+    d.box("met4", -STRAP_TAP / 2, mid_y, STRAP_TAP / 2, feed_y + STRAP_W)
+    return max(top, feed_y + STRAP_W)
 
 
 def main():
@@ -828,9 +1058,16 @@ def main():
     if not args.test:
         d = Drawing("nesvo_core")
         router = Router(d)
-        y = draw_tail(d, router, 0.0) + 6.0
-        y = draw_drivers(d, router, y) + 6.0
-        draw_core(d, router, y)
+        # the drivers at the bottom, so that the cascode rows sit close under the pairs
+        y = draw_drivers(d, router, 0.0)
+        y, mirror_spans = draw_tail(d, router, y + 6.0)
+        y = max(y, mim_columns(d, router, 0.0, TAIL_MIMS, MIM_COLUMN_X)) + 6.0
+        pair_spans, segments = draw_core(d, router, y)
+        segments += d.strap_segments + draw_tail_line(d, mirror_spans, pair_spans)
+        for name, layer, width, length in segments:
+            print(f"{name}: {layer} w={width:g} l={length:g}")
+        for net, (area, perimeter) in d.wells.items():
+            print(f"{net.upper()} p-well: area {area:.1f} um2, perimeter {perimeter:.1f} um")
         # trunks at equal distances from the axis, so that both halves' stubs are alike
         bbox = d.cell.dbbox()
         edge = max(-bbox.left, bbox.right)

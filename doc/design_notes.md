@@ -1014,3 +1014,131 @@ reached only by capacitors is left, or when that folder's files are missing or o
 **The kit's mismatch seed in ngspice.** `set rndseed` in `.spiceinit` did not fix the kit's
 draws, while `.option seed=N` in the deck did. `reset` keeps a run's draw, so each sample needs
 its own run or its own instance.
+
+## RF floor plan
+
+The core is redrawn so that the wiring that carries tank current is short, wide and simulated.
+From the bottom up it holds the bit drivers and the tail rows, with the tail's hold MIMs stacked
+over them, then the pairs in their deep n-well with the drivers' hold MIMs beside them, then the
+tank: C1, Cc, the varactor couplers with the fixed MIM between them, the two varactor arrays on
+either side of the axis, and the seven bank units. OUTP and OUTN run on 26 um met5 buses over
+the inner edges of every tank MIM, tapped through via4 at each MIM's middle, and every piece of
+bus between two taps lies under the met5 resistor marker (72/13). Magic extracts each piece as a
+`sky130_fd_pr__res_generic_m5`, and the schematic carries the same segments with their drawn
+w and l (`rp_*`, `rn_*` in `spice/nesvo_pairs.spice` and `spice/nesvo_tank.spice`). The coil
+ports (the OUTP and OUTN labels, on met5) sit just above the couplers, where the bank above and
+the rest of the tank below carry about the same capacitance. The varactor arrays' VTUNE and VMID
+leave on the axis side to met3 collectors and meet across the axis on two short met4 straps,
+each drawn as two met4 resistors (71/13) from a port label in its middle. TAIL runs from the
+cascode rows, now at the top of the tail, up the axis to both M1/M2 rows as one met4 resistor.
+`make layout` prints every segment's w and l and the two p-wells, and `make extract` prints the
+resistances below from the extraction.
+
+| figure (tt, 27 C, `scripts/wiring_resistance.py` on `make extract` of b1d5c71) | Ohm |
+|---|---|
+| OUTP or OUTN coil port to the farthest tank device (the M3/M4 drains) | 0.126 |
+| coil port to the farthest bank unit | 0.105 |
+| across the VTUNE strap, array to array | 0.198 |
+| across the VMID strap, array to array | 0.069 |
+| TAIL, mirror to the M1/M2 rows | 0.188 |
+
+The script takes 0.0275 Ohm/sq for met5 and 0.046 Ohm/sq for met4. For comparison, the coil's
+own series resistance is about 2.4 Ohm at 27 C. A segment costs what the coil costs, ohm for
+ohm, weighted by the square of the share of tank capacitance behind it. The first segments from
+the port carry the most (port to couplers 0.023 Ohm with about half the tank behind it, port to
+the first bank unit 0.060 Ohm with about a third in the lowest band), and the drain end of the
+bus carries little. Weighted this way the buses come to roughly 0.015 Ohm a side, under 1% of
+the coil. The met2 tracks inside the varactor rows and the 2 um met3 collectors are not marked,
+so the extraction still hides about 0.3 Ohm in the varactor path. TAIL carries only the
+common-mode current, and M1 and M2 share every TAIL track inside their rows.
+
+| drawn p-well (`make layout`) | area (um2) | perimeter (um) |
+|---|---|---|
+| TAIL (M1/M2) | 993.8 | 127.6 |
+| PW (M3/M4) | 549.9 | 94.7 |
+
+**The gate fingers are contacted at both ends.** M1/M2 have 10 um fingers and M3/M4 12.5 um, so
+each two-finger unit now has a second poly bar under its diffusion, tied to the top bar by a
+met1 riser in the gap beside the unit (the outer gap on each half, so the rows stay mirrored).
+An estimate from the drawn poly (48.2 Ohm/sq, 145 Ohm a poly contact, one contact a bar, tt)
+gives:
+
+| pair | fingers | gate resistance, one end | both ends | gate capacitance (estimate) | gate pole, one end and both ends |
+|---|---|---|---|---|---|
+| M1, M2 | 20 of 10/0.15 | 68 Ohm | 21 Ohm | 0.3 pF | 7.8 GHz, 26 GHz |
+| M3, M4 | 8 of 12.5/0.15 | 204 Ohm | 60 Ohm | 0.13 pF | 6.0 GHz, 20 GHz |
+
+The capacitance is Cox·W·L from the model's toxe plus the overlap, with the drain's swing
+counted once. The gate resistance of M1 and M2 loads the tank through Cc as ω²C²R: at 2.5 GHz
+that is about 11% of the tank's loss with one contact and about 3% with two. M3 and M4 have
+their gates at VG, so only the source swing drives their gate current, and the cost is a few
+tenths of a percent. Note that the capacitance-only extraction does not see the gate
+resistance at all, only the bottom bars' capacitance.
+
+The core is now 208.9 um by 575.5 um (120,225 um2, `signoff run signoff/nesvo_core.toml --only
+drc,lvs` on e75e082, DRC and LVS clean), half of the 241,736 um2 of the stacked floor plan. The
+tail's hold MIMs sit over the driver and tail rows, which use no metal above met2, and the
+drivers' hold MIMs sit beside the pairs. The rows below and the MIMs above do not meet except
+through their pins, which the placement keeps at their own heights.
+
+Figures from `signoff sim ... -j 2` on the merged extraction of b1d5c71 (`make extract`), with
+the bias, buffer, inductors and divider on their schematics. "Before" is the stacked floor plan
+with no wiring resistance ("Range recentring" above and the design review's D3).
+
+| bench, corner | figure | before | RF floor plan |
+|---|---|---|---|
+| gm, ss_hot | ratio, lowest band, no mismatch (worse end, 1.2 V) | 1.808 | 1.757 |
+| gm, ss_hot | startup_margin, mean less 3 sigma of 30 samples | 1.736 | 1.699 |
+| gm, ff_hot_lv_high (crossings) | ratio, lowest band, no mismatch | 1.672 | 1.626 |
+| tune, tt | f_min, f_max (GHz) | 2.789, 3.674 | 2.797, 3.705 |
+| tune, ss_hot | f_min, f_max (GHz) | 2.624, 3.551 | 2.629, 3.587 |
+| tune, ff_hot | f_min, f_max (GHz) | 2.882, 3.685 | 2.886, 3.705 |
+| tune, fs_hot_lv_high (crossings) | f_max (GHz) | 3.491 | 3.524 |
+
+With the drawn wiring of the stacked floor plan as metal resistors the ss_hot ratio would have
+been 1.25 (design review D1 and D2). The RF floor plan costs about 3% of it instead, some of
+which is the capacitance of the bottom gate bars below.
+
+**Magic leaves each resistor body's capacitance on a floating node.** The extraction carries 27
+metal resistors, and each body's wire capacitance sits on a node of its own (`net_X_Y_m5` or
+`_m4`, named after the body's lower left corner) that signoff ties to ground through 1e15 Ohm
+(`Rfloat`). ngspice accepts this and every bench runs, but the bodies hold 276 fF in all, about
+135 fF on each bus, so the merged netlist leaves that capacitance out of the tank. The largest
+parts couple the bus to the varactor and gate nets under it (6 to 8 fF each to VMID, VTUNE,
+GVP/GVN and GP/GN per body) and to VSS (about 28 fF a side). We checked the effect with a scratch
+copy of the merged netlist that puts half of each body's capacitance on each end of its resistor
+(trial runs on e75e082): the top of the range at fs_hot_lv_high fell from 3.480 to 3.443 GHz,
+under the 3.468 GHz that keeps 2%, tt fell from 3.662 to 3.620 GHz, and startup_margin at ss_hot
+from 1.682 to 1.666. The fixed MIM therefore went from 4.2 to 3.0 um, sized for the tank with
+the bodies in, and its balance plates shrank to 0.4 by 1.1 um (their via3 now fits inside
+them). With it the same scratch check gives 3.486 GHz at the top at fs_hot_lv_high and 1.683
+for startup_margin at ss_hot (trial runs on b1d5c71), so the figures of the table above will
+fall by about that much once the finger merge spreads the bodies.
+
+**A one-sided VMID feed broke the mirror.** The first strap took VMID from the left trunk only,
+on a met4 line under the left bus, and the folded bodies then gave OUTP 6.2 fF to VMID that OUTN
+did not have, a hundred times the differences that seed the tank at EN. VMID now comes in from
+both trunks. In the same check, TAIL on the axis covered the first M1/M2 row's gate crossover
+but not the second's, and GP and GN differed by 0.26 fF against TAIL and 0.24 fF against VSS
+(the hold MIMs beside the pairs differed in size between the sides). TAIL now covers both rows'
+crossovers and the hold MIMs beside the pairs come in mirrored pairs of one size at one height.
+What remains is 0.07 fF between the bank nodes and VSS, as before, and XP against on0 (1.44 fF)
+where XN meets on2, which are both held static by their MIMs.
+
+**Small MIMs over the rows shorted the bias nets.** Stacked over the tail rows with their inner
+edges aligned, the 7, 11 and 18 um MIMs put their met4 risers and the via stacks of their pins
+over the rows' met2 tracks, which shorted VBN to VCB and VDD (LVS). The MIMs of a column now
+share their outer edge, where every tab and riser lies outside the rows. Each MIM also moves up,
+and its bottom plate's tab along its side, until its pins clear every pin on that side, same
+net included, because two overlapping trunk vias broke via2.1a in KLayout's deck.
+
+**The bottom gate bars cost 40 MHz.** Contacting M1 to M4 at both ends took the top of the range
+at tt from 3.660 to 3.633 GHz while the fixed MIM shrank from 5.25 to 4.9 um, which alone is
+worth about 13 MHz (tune bench, trial runs on b812933 and bd834ec). The risers run beside the
+drain strips and the bars add poly and li next to the diffusion. The fixed MIM took it back.
+
+**signoff compares metal resistors within 1%.** The kit's netgen setup lets res_generic_m4/m5
+differ by a factor of 10, but signoff's LVS and its check that a netlist is an extraction of the
+cell hold w and l to 1%. A schematic one segment ahead of the extraction made every later
+`signoff sim` give no value. The layout script prints every segment's w and l, and the
+schematic must carry them exactly.

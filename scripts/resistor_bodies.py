@@ -79,7 +79,9 @@ def bodies(ext_text, magic_lines, lines):
     if scale_um is None:
         raise NetlistError("flat.ext has no scale line")
 
-    # Magic's net names to the netlist's, from the resistor lines of both in the same order
+    # Magic's net names to the netlist's, from the resistor lines of both in the same order.
+    # signoff renumbers the devices, so the lines are paired by position and must agree in
+    # model and size.
     ours = resistors(lines)
     magic = resistors(magic_lines)
     if len(ours) != len(magic) or len(ours) != len(devres):
@@ -87,8 +89,8 @@ def bodies(ext_text, magic_lines, lines):
                            f"and {len(devres)} in flat.ext")
     names = {}
     for mine, theirs in zip(ours, magic):
-        if mine[0] != theirs[0] or mine[3:] != theirs[3:]:
-            raise NetlistError(f"{mine[0]} differs from Magic's {theirs[0]}")
+        if mine[3:] != theirs[3:]:
+            raise NetlistError(f"{mine[0]} differs in model or size from Magic's {theirs[0]}")
         for net, magic_net in zip(mine[1:3], theirs[1:3]):
             if names.setdefault(magic_net, net) != net:
                 raise NetlistError(f"Magic's {magic_net} is both {names[magic_net]} and {net}")

@@ -106,6 +106,17 @@ def test_magic_netlist_out_of_step_fails():
         resistor_bodies.split(NETLIST, EXT, MAGIC.replace("R1 label1x label2x", "R1 label2x label0x"))
 
 
+def test_renumbered_resistors_pair_by_position():
+    renumbered = NETLIST.replace("R0 a b", "R7 a b").replace("R1 b c", "R8 b c").replace("R2 e d", "R9 e d")
+    assert resistor_bodies.split(renumbered, EXT, MAGIC)[1:] == resistor_bodies.split(NETLIST, EXT, MAGIC)[1:]
+
+
+def test_resistor_of_another_size_fails():
+    with pytest.raises(NetlistError):
+        resistor_bodies.split(NETLIST.replace("R1 b c sky130_fd_pr__res_generic_m4 w=2 l=20",
+                                              "R1 b c sky130_fd_pr__res_generic_m4 w=2 l=40"), EXT, MAGIC)
+
+
 def test_missing_files_fail(tmp_path):
     script = ROOT / "scripts" / "resistor_bodies.py"
     (tmp_path / "flat.ext").write_text(EXT)

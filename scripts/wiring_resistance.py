@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Resistance of the core's drawn wiring, from the metal resistors of an extracted netlist, at tt and 27 C."""
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -79,21 +80,32 @@ def between(resistors, a, b):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("netlist")
+    parser.add_argument("netlist", nargs="?", help="extracted netlist; default $SIGNOFF_NETLIST")
     args = parser.parse_args(argv)
-    path = Path(args.netlist)
+    netlist = args.netlist or os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        sys.exit("no netlist given and SIGNOFF_NETLIST is not set")
+    path = Path(netlist)
     if not path.is_file():
         sys.exit(f"no extracted netlist at {path}")
     try:
         resistors = read_resistors(path.read_text())
+        buses = []
         for port in PORTS:
             found = resistances_from(resistors, port)
             farthest = max(found, key=found.get)
             print(f"{port}_farthest_ohm = {found[farthest]:.4f}")
             print(f"{port}_farthest_net: {farthest}")
+            buses.append(found[farthest])
+        straps = []
         for name, (a, b) in STRAPS.items():
-            print(f"{name}_strap_ohm = {between(resistors, a, b):.4f}")
+            straps.append(between(resistors, a, b))
+            print(f"{name}_strap_ohm = {straps[-1]:.4f}")
         print(f"tail_ohm = {between(resistors, *TAIL):.4f}")
+
+        # worst of each kind, for the rows
+        print(f"bus_ohm = {max(buses):.4f}")
+        print(f"strap_ohm = {max(straps):.4f}")
     except NetlistError as error:
         sys.exit(f"{path}: {error}")
 

@@ -37,6 +37,9 @@ def test_known_network():
     assert found["vmid_strap_ohm"] == pytest.approx(0.046 * 2, abs=1e-4)
     # two equal segments in parallel
     assert found["tail_ohm"] == pytest.approx(0.046 * 10 / 2, abs=1e-4)
+    # the worst of each kind, whichever side or strap it is on
+    assert found["bus_ohm"] == pytest.approx(0.0275 * 6, abs=1e-4)
+    assert found["strap_ohm"] == pytest.approx(0.046 * 6, abs=1e-4)
 
 
 def test_direction_does_not_matter():
@@ -69,3 +72,12 @@ def test_missing_netlist_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice")], capture_output=True, text=True)
     assert result.returncode != 0
     assert "no extracted netlist" in result.stderr
+
+
+def test_netlist_from_the_environment(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True,
+                            env={"PATH": "/usr/bin:/bin", "SIGNOFF_NETLIST": str(CASE)})
+    assert result.returncode == 0, result.stderr
+    assert "bus_ohm = 0.1650" in result.stdout
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode != 0

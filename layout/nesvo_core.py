@@ -25,6 +25,7 @@ CGATE_SIDE, CDRAIN_SIDE = 18.0, 7.0
 MIM_COLUMN_X, MIM_TRIES = 4.5, 400     # capm's inner edge, clear of the TAIL line on the axis
 DRIVER_MIM_X = 30.0                     # beside the pairs and C1, outside the met5 buses
 EN_W, EN1P_NF, EN1N_NF, EN2P_NF, EN2N_NF = 4.0, 2, 1, 2, 1
+EN_N_L = 0.5                           # xmen1n and xmen2n
 SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 
 # tank
@@ -707,7 +708,7 @@ def draw_tail(d, router, y):
 
     rows = [
         (SWN_W, 0.15, [fingers(SWN_NF, "vcb_bias", "en_d", "vcb")], ["vcb", "vcb_bias"], ["en_d"], 1.2),
-        (EN_W, 0.15, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
+        (EN_W, EN_N_L, [fingers(EN1N_NF, "en_b", "en", "vss"), fingers(EN2N_NF, "en_d", "en_b", "vss")],
          ["vss", "en_b", "en_d"], ["en", "en_b"], 0.8),
         (CAS_W, 0.15, [fingers(1, "vcb_bias", "vcb_bias", "cas_source"), fingers(1, "vcb", "en_b", "vss")],
          ["cas_source", "vcb_bias", "vss", "vcb"], ["vcb_bias", "en_b"], 0.56),

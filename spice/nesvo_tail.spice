@@ -27,10 +27,12 @@ xcvbn4 vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 * rises (ff_hot to tt), where full-size ones took 0.2 ns. That fast step rang the tank's common
 * mode by 30 mV, and the last 0.01 to 0.03 fF of asymmetry between the halves turned it into a
 * differential seed of 25 to 33 uV before the kick.
+* The NMOS halves are long for the same reason: en_b falls through xmen1n, which turns on the
+* wide PMOS switch, and at L = 0.15 the redrawn core's ff_hot seed reached 15.7 uV.
 xmen1p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmen1n en_b en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmen2p en_d en_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmen2n en_d en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate switch and pull-down
 * Wide transmission gate, PMOS-heavy, because the NMOS half passes about 1 V with under

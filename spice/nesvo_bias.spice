@@ -29,7 +29,7 @@ xmpbias_d pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 
 * The top leg carries VDD-VG+VGS3 less the shift, so the shift falls as VGS3 does with
 * temperature, which keeps the hot well current down.
 xrfg1 vdd ref vss sky130_fd_pr__res_high_po w=1.41 l=51 $ top leg, 12.0k
-xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=25.5 $ bottom leg, 6.0k, 0.33 of the divider
+xrfg2 ref rs vss sky130_fd_pr__res_high_po w=1.41 l=24 $ bottom leg, 5.6k, 0.32 of the divider; trimmed for the hot well current at ff_hot
 * xmrefsrc puts the copy's current back into ref, so the divider carries none of it. Drawn
 * from the divider, that current lowered the tap by about 55 to 68 mV, the more at res high.
 xmrefsrc ref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 12.5 uA, matches xmfsink

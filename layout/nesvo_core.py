@@ -32,10 +32,6 @@ SWN_W, SWN_NF, SWP_W, SWP_NF = 5.0, 16, 5.0, 72
 VAR_W, VAR_L, VAR_NF, VAR_ROWS = 5.0, 0.15, 136, 4
 CVAR_SIDE = 44.0
 RVAR_W, RVAR_L = 0.35, 20.0
-CFIX_SIDE = 3.0
-# OUTP plates beside the fixed MIM. Re-size them from the extraction whenever CFIX_SIDE changes,
-# because they stand in for the MIM's bottom-plate capacitance to VSS.
-FIX_BALANCE, BALANCE_HALF_W = 0.4, 0.55
 BANK_BITS = (0, 1, 1, 2, 2, 2, 2)       # B0 one unit, B1 two, B2 four
 BANK_UNITS = ("xu0", "xu1a", "xu1b", "xu2a", "xu2b", "xu2c", "xu2d")   # their schematic instances
 CBANK_SIDE = 9.0
@@ -906,12 +902,11 @@ def draw_core(d, router, y):
         join(d, gate_pins[sign], *side_box(sign, near, near + 1.0), reach=[(plate[1], plate[1] + 1.0)])
     top = y + CC_SIDE + 0.2
 
-    # varactor couplers with the fixed capacitor between them
+    # varactor couplers
     y = top + 3.0
     couplers = {}
     for sign, _, _, _ in sides:
         couplers[sign] = tank_mim(d, sign, y, CVAR_SIDE, taps[sign], "cv")
-    draw_fixed(d, y + (CVAR_SIDE - CFIX_SIDE) / 2)
     y += CVAR_SIDE + 0.2
 
     # coil ports just above the couplers, where the bank and the rest of the tank weigh about the same
@@ -969,29 +964,6 @@ def draw_core(d, router, y):
         near = MIM_INNER + C1_SIDE + 0.2
         d.label("met3", f"s{mine}", sign * (near - 0.5), dnw_top + 1.0)
     return pair_spans, segments
-
-
-def draw_fixed(d, fix_y):
-    """Fixed capacitor on the axis: top plate to OUTP and bottom plate to OUTN, each by a short met4
-    strap to the couplers' tap columns."""
-    half = CFIX_SIDE / 2
-    middle = fix_y + half
-    d.box("capm", -half, fix_y, half, fix_y + CFIX_SIDE)
-    d.box("met3", -half - 0.2, fix_y - 0.2, half + 2.5, fix_y + CFIX_SIDE + 0.2)
-    d.cuts("via3", -half + 0.1, middle - 1.0, -half + 2.0, middle + 1.0)
-    d.box("met4", -BUS_X, middle - 1.0, -half + 2.0, middle + 1.0)
-    d.cuts("via3", half + 0.9, middle - 1.0, half + 2.5, middle + 1.0)
-    d.box("met4", half + 0.9, middle - 1.0, BUS_X, middle + 1.0)
-
-    # OUTN's bottom plate faces the substrate and OUTP's top plate does not. Two bare met3 plates
-    # on OUTP, on the axis above and below the MIM, give OUTP the same capacitance to VSS, so that
-    # a step on VSS does not reach the tank differentially. They keep the 1.34 um that capm.11
-    # asks from the capm and join the OUTP strap by a met4 column over the top plate.
-    reach = CFIX_SIDE / 2 + 1.35 + FIX_BALANCE
-    for y1, y2 in ((middle - reach, middle - reach + FIX_BALANCE), (middle + reach - FIX_BALANCE, middle + reach)):
-        d.box("met3", -BALANCE_HALF_W, y1, BALANCE_HALF_W, y2)
-        d.cuts("via3", -min(BALANCE_HALF_W, 1.25), y1, min(BALANCE_HALF_W, 1.25), y2)
-    d.box("met4", -1.25, middle - reach, 1.25, middle + reach)
 
 
 def draw_varactors(d, router, y, couplers):

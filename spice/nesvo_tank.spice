@@ -40,8 +40,9 @@ xvn vtune_n gvn vtune_n vmid_n sky130_fd_pr__pfet_01v8 w=680 l=0.15 nf=136 ad=98
 xrvp gvp vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrvn gvn vlo vss sky130_fd_pr__res_high_po w=0.35 l=20
 
-* fixed tank capacitance, across the tank; the knob for centring the range
-xcfix outp_cv outn_cv sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 0.02 pF, centres the extracted range (tune on b1d5c71): top 3.486 GHz at fs_hot_lv_high with the bus bodies folded in, bottom 2.886 GHz at ff_hot without
+* No fixed capacitor across the tank. The last one (3 um a side) left the top of the range at
+* 3.458 GHz at the fs_hot_lv_high crossing, under the 2 % aim, once the wiring's capacitance
+* reached the tank.
 
 * bit drivers, one per bit
 xd0 b0 on0 bias0 vmid vlo vdd vss nesvo_bank_driver

@@ -19,8 +19,8 @@ xbuf outp outn ckp ckn vbn vcb vdd vss nesvo_buffer
 * Both p-wells sit in the deep n-well at VDD. These diodes stay outside the drawn core, whose
 * extraction has no well junctions. We use the kit's card without its series resistor, because
 * the pw2dn card's rs corrupts the solution at these areas. Area in um2 and perimeter in um
-* are estimates of the drawn wells.
-.param pw_area=600 pw_perim=100 tail_area=900 tail_perim=125
+* are those of the drawn wells, as `make layout` prints them.
+.param pw_area=549.9 pw_perim=94.7 tail_area=993.8 tail_perim=127.6
 dpw pw vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={pw_area} pj={pw_perim}
 dtw tail vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={tail_area} pj={tail_perim}
 .ends nesvo

@@ -1142,3 +1142,51 @@ differ by a factor of 10, but signoff's LVS and its check that a netlist is an e
 cell hold w and l to 1%. A schematic one segment ahead of the extraction made every later
 `signoff sim` give no value. The layout script prints every segment's w and l, and the
 schematic must carry them exactly.
+
+## After the redraw
+
+**The enable edge seeded the redrawn tank.** On the redrawn core with the tail at 93 units and
+the resistor bodies folded in, the startup bench at ff_hot held 15.7 uV across the tank before
+the kick, over the 10 uV at which a run is void (trial run on f2cd194, extracted). With every
+mirrored pair of capacitors in a scratch copy of the netlist set to its mean the seed fell to
+5.3 uV, so the last few hundredths of a fF between the halves did it again. Of those, SP and SN
+carry the most: SN meets VSS through 0.029 fF more than SP, because the met3 hop of their
+crossover in the single Colpitts row belongs to SN, and SN meets OUTP's drains through 0.017 fF
+more than SP meets OUTN's. Evening out these two alone gave 7.9 uV. Rather than trim the
+layout by hundredths of a fF we slowed the edge that rings the common mode: the enable
+inverters' NMOS are now 0.5 um long, so en_b falls and the wide PMOS switch opens the cascode
+gates more slowly. The seed is now 5.3 to 5.8 uV at tt and ff_hot and 0.6 to 2.1 uV at the slow
+corners, and startup_time grew from 10.2 to 13.4 ns at its worst (ss_hot), against 20 ns
+(startup bench at the four corners, trial runs on e64ce2f, extracted).
+
+**The merge's fuller swing raised the hot well current.** Once the finger merge kept each
+finger's body network the tank swung about 12% more, and well_current at ff_hot read 1.073 uA
+against 1 uA (bias bench, trial run on the extraction of 1890c36). The follower divider's bottom
+leg went from 25.5 to 24 um, which reads 0.879 uA with the running VBS at 0.207 V, against 0.937
+and 0.210 V at 24.5 um and 0.825 and 0.205 V at 23.5 um (trial runs). The body-bias window at
+ff_hot is now 7 mV above body_bias_min and 12% under the well current's limit.
+
+**Ninety-six tail units met the aim of 1.7 and broke the well current.** With the core tail at
+96 units (CORE_NF 192), the replica sink scaled with it and the old divider, the fifth corner
+read 1.728 at mean less 3 sigma on the merged extraction, power 12.24 mW and the startup seed
+stayed valid, but well_current at ff_hot read 1.242 uA (trial runs on e64ce2f with the tail
+changed). The divider trim that brings that under 1 uA would take the running VBS to about
+0.20 V, the bottom of body_bias_min, so we kept 93 units. The aim then ends at about 1.69 on the
+merged extraction and 1.65 on Magic's own fingers (see the README for the CI run). The M1/M2 gate
+resistance (21 Ohm estimated from the drawn poly, not simulated) is the largest term left that
+the layout could give back, with shorter fingers or a metal strap along them.
+
+**The fixed MIM is gone.** At the crossings of commit 273d517 the top of the range at
+fs_hot_lv_high read 3.4583 GHz, under the 3.468 GHz that keeps 2% above 3.4 GHz, once the
+finger merge and the bodies' capacitance reached the tank (tune bench, extracted). The 3 um
+fixed MIM and its balance plates were all that was left of the range knob, so the tank now has
+no fixed capacitor across it. The top at fs_hot_lv_high is 3.5111 GHz and the bottom at ff_hot
+2.8701 GHz (tune, trial runs on a0f4367, extracted); the next knob is the varactor coupler.
+
+**The coupling-inductor mode disappeared from the sweep.** With the wiring resistance in the
+gm bench found no parallel resonance between the pairs at some slow-corner samples, because
+the susceptance stays capacitive from 4.5 to 32.5 GHz, and the run failed. A port whose
+susceptance never crosses zero has no mode to start in that band, so `mode_conductance` now
+returns the least conductance of the sweep there, which bounds any mode from below, and the gm
+post prints lc_mode_found_0p3 and _1p2 as 1 or 0. The lc_mode_conductance row reads that
+figure.

@@ -11,6 +11,12 @@ unless another run is named. Rows R2, R6 to R8, N1 and N3 now name the CI run of
 The second group (N1 to N3) came from a later reading of the plan and the specification, with
 nothing simulated at the time.
 
+The last group (D1 to D7, and G1 to G5 on the decisions taken for them) came from a review of
+the drawn core that re-simulated it in scratch copies, and from a reading of those decisions.
+Those rows name the CI run of commit a0f4367 (``bash .ci/run`` on a clean clone with an empty
+HOME), on the redrawn core's extraction, unless another run is named. D4 and D6, with G3 and G4,
+concern the band change, the band search and the supply-noise model, and are not answered here.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 30 27
@@ -301,3 +307,78 @@ every other block on its schematic, unless another run is named.
      - serious
      - Varactor W 680 um, span well over 1.6 steps in every band.
      - ``tuning_split`` as in C3.
+   * - D1
+     - Tank wiring resistance was never simulated: OUTP and OUTN ran on 2 um met4 buses 322 um
+       long (7.6 Ohm end to end at tt), and with the kit's met4 resistor at the drawn lengths the
+       ss_hot ratio fell from 1.81 to 1.53.
+     - serious
+     - An RF floor plan at half the area (120,225 um2): the tank nets on 26 um met5 buses with
+       the coil ports near the tank's electrical centre, and every wire that carries tank
+       current drawn under the kit's metal resistor markers, one segment between taps, in the
+       layout and the schematic alike. The capacitance-only extraction carries their resistance
+       and temperature coefficient at every corner.
+     - Every row of ``signoff/nesvo.toml`` on the extraction with the resistors, among them
+       ``startup_margin`` 1.830 at ss_hot and ``range_high`` 3.5747 GHz at ss_hot. Project row
+       ``tank_bus_resistance`` (at most 0.15 Ohm, wiring bench): 0.126 Ohm from each coil port
+       to the farthest tank device. LVS of the core, and the planted fault
+       ``bus_marker_missing`` (a bus segment without its marker), caught by LVS.
+   * - D2
+     - The two varactor arrays' VTUNE and VMID met only around the bottom of the core, 66 Ohm
+       at tt in the path of the differential varactor current.
+     - serious
+     - The arrays sit either side of the axis and are joined by short met4 straps drawn as
+       metal resistors, with the VTUNE and VMID ports taken from the straps' middle.
+     - Project row ``varactor_strap_resistance`` (at most 1 Ohm, wiring bench): 0.198 Ohm
+       across the VTUNE strap and 0.069 Ohm across VMID; the rows of D1.
+   * - D3
+     - The worst start-up condition, ff at 1.5 V and 100 C with res and cap high, was outside
+       CI (1.597 at mean less 3 sigma without wiring).
+     - serious
+     - A fifth corner, ff_lv_hot, in ``signoff/nesvo_core.toml`` with a row of the project at
+       1.5. Nine units of the buffer tail moved to the core tail (93 units against 84, the
+       buffer at 30 against 40), with the replica and the follower divider following.
+     - ``core_startup_margin_fifth``: 1.672 at ff_lv_hot, and ``core_startup_margin`` 1.796 at
+       ss_hot, at mean less 3 sigma of 30 samples on Magic's own fingers. The design's aim of
+       1.7 is met at the locked corners and not at ff_lv_hot; the attempts are in
+       ``doc/design_notes.md`` ("Start-up at the fifth corner", "After the redraw").
+   * - D5
+     - The merged netlist was not Magic's: one instance with nf = N kept one 50 Ohm body network
+       where N fingers have N, so it swung 12 to 15 % less.
+     - moderate
+     - Merged fingers become one instance of the finger's width with m = mult = N and
+       junctions divided by N. ``signoff/nesvo_core.toml`` judges its rows on the unmerged
+       netlist, so the two configurations cross-check the merge.
+     - ``make merge-check`` at ss_hot and ff_hot (recorded in ``doc/design_notes.md``, "After
+       the redraw"), and ``startup_margin`` on the merge (1.830) against
+       ``core_startup_margin`` on Magic's fingers (1.796) at ss_hot.
+   * - D7
+     - The p-well to deep n-well junctions were ideal capacitors, so their voltage dependence
+       and their leakage at 100 C were missing from ``well_current``.
+     - minor
+     - The kit's diode_pw2dn_noresistor card at the top level, sized from the drawn wells that
+       the layout script prints (PW 549.9 um2 and 94.7 um, TAIL 993.8 um2 and 127.6 um).
+     - ``bias`` bench, ``well_current`` at 100 C: 0.929 uA worst (ff_hot).
+   * - G1
+     - A wiring budget of 10 % of the coil's resistance alone does not reach 1.7, and the
+       varactor strap, TAIL and gate resistance were in no budget.
+     - serious
+     - One loss budget over the coil, the switches, the buses, the strap, TAIL and the gates at
+       ff_lv_hot (``doc/design_notes.md``, "Loss budget"), current given back to the tail from
+       the buffer's swing margin, and the gates contacted at both ends.
+     - ``core_startup_margin_fifth`` as in D3; ``buffer_swing`` 486.9 mV worst (ff_hot at
+       1.5 V) and ``power`` 11.955 mW at tt.
+   * - G2
+     - A merge by m alone shares one mismatch draw (about 4.5 times too wide for M1), and by
+       mult alone gives a device N times too small.
+     - serious
+     - m = mult = N with per-finger width, as in D5.
+     - ``tests/test_merge_mismatch.py``: 8 fingers of 10 um in ngspice with the kit, 30 fixed
+       seeds, against 8 separate instances for current and sigma, and against the merges by m
+       alone and by mult alone, which it tells apart.
+   * - G5
+     - The kit's pw2dn diode card carries rs 900 and corrupts the solution.
+     - serious
+     - The diode_pw2dn_noresistor card, with the corner factors it reads defined from the
+       combined library's own p-well to deep n-well parameters (``spice/nesvo_well_diode.spice``).
+     - Every bench of ``signoff/nesvo.toml`` runs with it at every corner; ``well_current`` as in
+       D7.

@@ -1190,3 +1190,23 @@ susceptance never crosses zero has no mode to start in that band, so `mode_condu
 returns the least conductance of the sweep there, which bounds any mode from below, and the gm
 post prints lc_mode_found_0p3 and _1p2 as 1 or 0. The lc_mode_conductance row reads that
 figure.
+
+**The merge against Magic's fingers on the redrawn core.** `make merge-check` on commit 68b415a
+(extracted, the resistor bodies split in both netlists) gives, raw against merged:
+
+| corner | figure | raw | merged | difference |
+|---|---|---|---|---|
+| ss_hot | band 000 at 0.3 V: frequency, amplitude | 3.5745 GHz, 1.2150 V | 3.5745 GHz, 1.2178 V | 0.00 %, +0.23 % |
+| ss_hot | band 111 at 1.2 V: frequency, amplitude | 2.6276 GHz, 0.6226 V | 2.6275 GHz, 0.6241 V | -0.00 %, +0.24 % |
+| ss_hot | gm ratio, coupling-inductor mode | 1.8891, 11.242 mS | 1.8891, 11.242 mS | 0 % |
+| ff_hot | band 000 at 0.3 V: frequency, amplitude | 3.6570 GHz, 1.7527 V | 3.6566 GHz, 1.7628 V | -0.01 %, +0.58 % |
+| ff_hot | band 111 at 1.2 V: frequency, amplitude | 2.8701 GHz, 1.2214 V | 2.8700 GHz, 1.2221 V | -0.00 %, +0.06 % |
+| ff_hot | gm ratio, coupling-inductor mode | 2.9844, 11.860 mS | 2.9844, 11.860 mS | 0 % |
+
+Every figure is inside the 1 % in frequency and 3 % in amplitude that keeps the rows of
+`signoff/nesvo.toml` on the merge. At zero mismatch the two netlists agree, but the start-up
+ratio at mean less 3 sigma of 30 samples does not: 1.830 merged against 1.796 raw at ss_hot in
+the CI run of a0f4367, and 1.69 against 1.65 at ff_lv_hot in trial runs. The samples of the raw
+netlist draw every finger on its own, and those of the merge one draw per instance scaled by
+mult, so the two spreads differ by more than 30 samples explain. The core's configuration
+therefore judges its start-up rows on the raw netlist.

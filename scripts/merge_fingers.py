@@ -36,19 +36,25 @@ def joined_lines(text):
     return lines
 
 
-def parse_mos(fields):
-    """Instance name, nets (d, g, s, b), model and parameters of one MOS line, or None."""
-    if len(fields) < 6 or not fields[0][:1] in "xX" or not MOS.match(fields[5]):
-        return None
+def sizes(name, fields):
+    """The key=value parameters of one device line, which must hold w and l."""
     params = {}
-    for field in fields[6:]:
+    for field in fields:
         if "=" not in field:
-            raise NetlistError(f"{fields[0]}: parameter without a value: {field!r}")
+            raise NetlistError(f"{name}: parameter without a value: {field!r}")
         key, text = field.split("=", 1)
         params[key.lower()] = value(text)
     for key in ("w", "l"):
         if key not in params:
-            raise NetlistError(f"{fields[0]}: no {key}")
+            raise NetlistError(f"{name}: no {key}")
+    return params
+
+
+def parse_mos(fields):
+    """Instance name, nets (d, g, s, b), model and parameters of one MOS line, or None."""
+    if len(fields) < 6 or not fields[0][:1] in "xX" or not MOS.match(fields[5]):
+        return None
+    params = sizes(fields[0], fields[6:])
     for key in ("m", "mult"):
         if params.get(key, 1.0) != 1.0:
             raise NetlistError(f"{fields[0]}: already multiplied ({key}={params[key]:g})")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from merge_fingers import NetlistError, joined_lines, value  # noqa: E402
+from merge_fingers import NetlistError, joined_lines, sizes, value  # noqa: E402
 
 METAL_RESISTOR = re.compile(r"^sky130_fd_pr__res_generic_m\d$")
 DEVRES = re.compile(r'^device\s+devres\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+\d+\s+\d+\s+'
@@ -26,14 +26,7 @@ def resistors(lines):
             if any(METAL_RESISTOR.match(field) for field in fields):
                 raise NetlistError(f"garbled resistor line: {line!r}")
             continue
-        params = {}
-        for field in fields[4:]:
-            if "=" not in field:
-                raise NetlistError(f"{fields[0]}: parameter without a value: {field!r}")
-            key, text = field.split("=", 1)
-            params[key.lower()] = value(text)
-        if "w" not in params or "l" not in params:
-            raise NetlistError(f"{fields[0]}: no w or l")
+        params = sizes(fields[0], fields[4:])
         found.append((fields[0], fields[1], fields[2], fields[3], params["w"], params["l"]))
     return found
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from merge_fingers import NetlistError, joined_lines, value
+from merge_fingers import NetlistError, joined_lines, sizes
 
 # sheet resistance at tt and 27 C, Ohm per square
 SHEET = {"sky130_fd_pr__res_generic_m4": 0.046, "sky130_fd_pr__res_generic_m5": 0.0275}
@@ -25,15 +25,8 @@ def read_resistors(text):
         fields = line.split()
         if not fields or fields[0][:1] not in "rR" or len(fields) < 4 or fields[3] not in SHEET:
             continue
-        params = {}
-        for field in fields[4:]:
-            if "=" not in field:
-                raise NetlistError(f"{fields[0]}: parameter without a value: {field!r}")
-            key, text_value = field.split("=", 1)
-            params[key.lower()] = value(text_value)
+        params = sizes(fields[0], fields[4:])
         for key in ("w", "l"):
-            if key not in params:
-                raise NetlistError(f"{fields[0]}: no {key}")
             # Magic writes micrometres; a size in metres would read a million times too small
             if params[key] < 1e-3:
                 raise NetlistError(f"{fields[0]}: {key} = {params[key]} is not in um")

@@ -103,27 +103,6 @@ let side = 1e12/((2*pi*fres)^2*1.18e-9)
 echo "without_inductor_shunt_pf = $&side"
 destroy all
 
-* without wire load
-reset
-alter c.xdut.cwoutp = 1e-18
-alter c.xdut.cwoutn = 1e-18
-ac lin 2001 1.5e9 5.5e9
-let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
-meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1.18e-9)
-echo "without_wire_load_pf = $&side"
-destroy all
-
-* without fixed mim
-reset
-alter c.xdut.xcore.xtank.xcfix.c1 = 1e-18
-ac lin 2001 1.5e9 5.5e9
-let b = imag(1/(v(xdut.outp)-v(xdut.outn)))
-meas ac fres when b=0 rise=1
-let side = 1e12/((2*pi*fres)^2*1.18e-9)
-echo "without_fixed_mim_pf = $&side"
-destroy all
-
 * without varactor min
 reset
 alter c.xdut.xcore.xtank.xcvp.c1 = 1e-18

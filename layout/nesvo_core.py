@@ -857,7 +857,7 @@ def draw_drivers(d, router, y):
 
 def draw_core(d, router, y):
     """The pairs with the whole tank above them. From the deep n-well up: C1 with the VGX gate
-    resistors, Cc, the varactor couplers with the fixed MIM between them, the varactors on either
+    resistors, Cc, the varactor couplers, the varactors on either
     side of the axis with their strap, then the bank. OUTP and OUTN run on met5 buses over the MIMs'
     inner edges, in resistor segments between the taps. Returns the TAIL spans of the M1/M2 rows
     and the bus segments."""

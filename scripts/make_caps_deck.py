@@ -7,8 +7,6 @@ CASES = [
     ('colpitts_c1', ['c.xdut.xcore.xpairs.xc1p.c1', 'c.xdut.xcore.xpairs.xc1n.c1']),
     ('buffer_input', ['c.xdut.xbuf.xccp.c1', 'c.xdut.xbuf.xccn.c1']),
     ('inductor_shunt', ['c.xdut.xlt1.c2', 'c.xdut.xlt2.c2']),
-    ('wire_load', ['c.xdut.cwoutp', 'c.xdut.cwoutn']),
-    ('fixed_mim', ['c.xdut.xcore.xtank.xcfix.c1']),
     ('varactor_min', ['c.xdut.xcore.xtank.xcvp.c1', 'c.xdut.xcore.xtank.xcvn.c1']),
     ('bank_off', ['c.xdut.xcore.xtank.xu0.xcp.c1', 'c.xdut.xcore.xtank.xu0.xcn.c1', 'c.xdut.xcore.xtank.xu1a.xcp.c1', 'c.xdut.xcore.xtank.xu1a.xcn.c1', 'c.xdut.xcore.xtank.xu1b.xcp.c1', 'c.xdut.xcore.xtank.xu1b.xcn.c1', 'c.xdut.xcore.xtank.xu2a.xcp.c1', 'c.xdut.xcore.xtank.xu2a.xcn.c1', 'c.xdut.xcore.xtank.xu2b.xcp.c1', 'c.xdut.xcore.xtank.xu2b.xcn.c1', 'c.xdut.xcore.xtank.xu2c.xcp.c1', 'c.xdut.xcore.xtank.xu2c.xcn.c1', 'c.xdut.xcore.xtank.xu2d.xcp.c1', 'c.xdut.xcore.xtank.xu2d.xcn.c1']),
 ]

@@ -13,7 +13,8 @@ from merge_fingers import NetlistError, value  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NETLIST = (CASES / "strip_extracted.spice").read_text()
-EXT = (CASES / "strip_magic.ext").read_text()
+# the scale and resistor lines of Magic's flat.ext for the strip, the only ones the split reads
+EXT = (CASES / "strip_devres.txt").read_text()
 MAGIC = (CASES / "strip_magic.spice").read_text()
 BODIES = ("net_n7_345_3_21_m4", "net_22_655_3_21_m4", "net_n2_345_n11_79_m5")
 

@@ -148,7 +148,7 @@ between two taps, the straps that join the two varactor arrays' VTUNE and VMID a
 and TAIL from the mirror to M1 and M2 are drawn under the kit's metal resistor markers, and the
 schematic carries the same segments with their drawn w and l. From the extraction's metal
 resistors at tt and 27 C (`scripts/wiring_resistance.py`, run by `make extract` and by the
-wiring bench):
+wiring bench, extracted core, CI run of a0f4367):
 
 | wire | resistance |
 |---|---|

@@ -236,7 +236,7 @@ centre. Every wire that carries tank current is drawn under the kit's metal resi
 the capacitance-only extraction carries its resistance and temperature coefficient at every
 corner:
 
-| wire (tt, 27 C, from the extraction's metal resistors) | resistance |
+| wire (tt, 27 C, extracted core's metal resistors, wiring bench in the CI run of a0f4367) | resistance |
 |---|---|
 | coil port to the farthest tank device (the M3/M4 drains), each side | 0.126 Ohm |
 | across the VTUNE strap between the varactor arrays | 0.198 Ohm |

@@ -48,8 +48,9 @@ the transistors in logic simulation. `doc/datasheet.md` is the datasheet.
 
 The varactors' diffusions sit on VTUNE, so the PLL sees a capacitive, slightly leaky node
 (the diffusions are up to 0.23 V forward of their well at VTUNE = 1.2 V, see
-`varactor_junction`). After a band change VLO needs about 15 us to settle, an estimate from
-the 3 us time constant of its filter that no bench has simulated.
+`varactor_junction`). After a band change VLO settles more slowly than its filter's own 3 us
+time constant suggests, because the filter also charges the varactor couplers and gates, and
+it has not settled when the search's 400-cycle (16 us) wait ends.
 
 ## Results
 

@@ -92,12 +92,17 @@ The sign-off corners are joined by a fifth in the core's own configuration, ff_l
 1.5 V, 100 C, res and cap high), where start-up is hardest.
 
 To pick a band, hold VTUNE at 0.75 V, set `target` and pulse `start`. The search waits 400
-reference cycles for VLO to settle after each band change, counts VCO/64 over 256 reference
-cycles (one count is 6.25 MHz), decides the code from the MSB down, then counts the result and
-the next band down over one long window of 2048 reference cycles each (0.78 MHz a count) and
-keeps the nearer. A search takes about 6,900 reference cycles (280 us), counted from the RTL's
-states. After a band change VLO needs about 15 us to settle, an estimate from the 3 us time
-constant of its filter that no bench has simulated, and the 400-cycle (16 us) settle covers it.
+reference cycles after each band change, counts VCO/64 over 256 reference cycles (one count is
+6.25 MHz), decides the code from the MSB down, then counts the result and the next band down
+over one long window of 2048 reference cycles each (0.78 MHz a count) and keeps the nearer. A
+search takes about 6,900 reference cycles (280 us), counted from the RTL's states. After a band
+change VLO settles more slowly than its filter's own 3 us time constant suggests, because the
+filter also charges the varactor couplers and gates, and it has not settled when the search's
+400-cycle (16 us) wait ends.
+
+A band keeps its target only near the temperature and supply at which the search ran. Over the
+full temperature range the target can leave the band's 0.3 to 1.2 V tuning range, so the PLL
+must run the search again after a large change of temperature or supply.
 
 The PLL's charge pump must follow the tuning sign: the frequency falls as VTUNE rises. The
 varactors' diffusions sit on VTUNE, so the loop filter sees a capacitive node with a small leak
@@ -263,7 +268,7 @@ applications", sections 2 and 3, Tables 1 to 3). What we changed for SKY130 and 
 
 | item | published | NESVO | why |
 |---|---|---|---|
-| frequency | 24.25 GHz | 3.0 to 3.4 GHz in eight bands | the accelerator's core clock; the band bank covers process and temperature |
+| frequency | 24.25 GHz | 3.0 to 3.4 GHz in eight bands | the accelerator's core clock; the band bank, searched at each condition, covers process and temperature |
 | pairs | M1 to M4 50 um / 0.18 um | M1/M2 200 um, M3/M4 100 um, both 0.15 um nfet_01v8 | the lower pair carries the start-up against a Q-10 coil at 3.2 GHz and 1.5 V (gm1 27.8 mS at tt on the first cut, `oppoint` bench, schematic) |
 | supply and bias | VDD 1.5 V, Vb 1.8 V, Vbulk 0.4 V | VDD 1.5 to 1.95 V, VG 0.96 VDD, PW about 0.2 V forward of the Colpitts source | one supply; VG must stay inside it. A fixed 0.4 V bulk would reverse or overdrive the junction over the supply and temperature range, so the follower tracks a replica of M3 |
 | body bias level | 0.4 V | 0.21 to 0.23 V running | the hot well current stays under 1 uA with the drawn source junctions |

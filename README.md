@@ -301,8 +301,10 @@ match the schematic and hold at least half of Magic's capacitance.
 
 ## Open items
 
-`signoff/pending` is empty: every row of both configurations is met and every planted fault is
-caught. What remains below the design's own aims is written down in `doc/datasheet.md` and
+Every row of both configurations is met and every planted fault is caught. `signoff/pending`
+holds the body bias, the buffer and the tank bias, which the locked limits ask to be drawn,
+each with a configuration of kind analog and one row on its extracted layout; none is built
+yet. What remains below the design's own aims is written down in `doc/datasheet.md` and
 `doc/design_notes.md`: the start-up ratio at ff_lv_hot (1.672 at mean less 3 sigma against an
 aim of 1.7), and the reset of the band search's VCO/64 domain, which no bench case tells apart
 from its absence (`doc/design_review.rst`, N3).

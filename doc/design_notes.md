@@ -484,11 +484,12 @@ split to 1.22 on the earlier tank. The feed resistor would also keep only 0.15 V
 supply. The worst forward bias is now 0.233 V at ss_hot, well short of the 0.394 V that the
 old divider reached at ss_cold, and the well carries about 85 nA there.
 
-**VLO settles slowly.** The low-pass's own time constant is about 3 us, but VLO settles more
-slowly than that suggests, because the filter also charges the varactor couplers and gates,
-and the bank bits' driver bias nodes, which swap between VMID and VLO when a bank bit changes.
-After a band change VLO has not settled when the search's 400-cycle (16 us) wait ends, and it
-has not settled 15 us after power-up either. No bench of the project simulates a band change.
+**VLO settles slowly.** The low-pass's own time constant is about 3 us (the schematic's
+250 kOhm into its six 30 by 30 um MIMs, 10.8 pF), but VLO settles more slowly than that suggests,
+because the filter also charges the varactor couplers and gates, and the bank bits' driver bias
+nodes, which swap between VMID and VLO when a bank bit changes. After a band change VLO has not
+settled when the search's 400-cycle (16 us) wait ends, and it has not settled 15 us after
+power-up either. No bench of the project simulates a band change.
 
 Other rows with the new tank bias, extracted core: range 2.863 GHz (ff_hot) to 3.511 GHz
 (ss_hot) with no gap and no sign change (`tune`), device_voltage 1.958 V (ff_hot, `stress`),
